@@ -1,0 +1,64 @@
+* Link testbench: calibration, then the PRBS record
+
+.include benches/rx_cells.spice
+.include benches/receiver.spice
+.include benches/calibration.spice
+.option method=gear reltol=1e-4
+
+* supplies with bond resistance
+vvdda vdda_pin 0 {vdd}
+rvdda vdda_pin vdda 0.5
+vvddd vddd_pin 0 {vddd}
+rvddd vddd_pin vddd 0.5
+
+* calibration clock and reset through their drivers
+vclk clk_src 0 pulse(0 {vddd} 5n 100p 100p 4.9n 10n)
+rclk clk_src clk 200
+vrst rst_src 0 pwl(0 0 60n 0 60.1n {vddd})
+rrst rst_src rst_n 1k
+
+.control
+set num_threads=1
+save v(dout) v(cal_done) v(cal_err) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(half)
++ v(vdda_pin) v(vddd_pin) i(vvdda) i(vvddd) v(pd) v(xrx.xcore.tia_out) v(xrx.xcore.rep_out)
+let stop_time = t_data_end + 12n
+tran 20p $&stop_time 0 50p
+
+* calibration result just before the light starts
+let logic_one = vecmax(v(vddd_pin))
+let code_value = (v(code0)+2*v(code1)+4*v(code2)+8*v(code3)+16*v(code4)+32*v(code5))/logic_one
+let half_value = v(half)/logic_one
+let done_value = v(cal_done)/logic_one
+let err_value = v(cal_err)/logic_one
+let cal_time = t_data_start - 10n
+meas tran cal_code find code_value at=$&cal_time
+meas tran cal_half find half_value at=$&cal_time
+meas tran cal_done find done_value at=$&cal_time
+meas tran cal_err find err_value at=$&cal_time
+
+* supply power while receiving
+let supply_power = -(v(vdda_pin)*i(vvdda) + v(vddd_pin)*i(vvddd))
+meas tran power_w avg supply_power from=$&t_data_start to=$&t_data_end
+let power_mw = 1000*power_w
+
+* input and output swing, and recovery after the longest run of ones
+let stage_difference = v(xrx.xcore.tia_out) - v(xrx.xcore.rep_out)
+meas tran pd_min_v min v(pd) from=$&t_data_start to=$&t_data_end
+meas tran tia_out_min_v min v(xrx.xcore.tia_out) from=$&t_data_start to=$&t_data_end
+meas tran recovered when stage_difference=0 rise=1 td=$&t_ones_end
+let recovery_ps = 1e12*(recovered - t_ones_end)
+
+echo "cal_code = $&cal_code"
+echo "cal_half = $&cal_half"
+echo "cal_done = $&cal_done"
+echo "cal_err = $&cal_err"
+echo "power_mw = $&power_mw"
+echo "pd_min_v = $&pd_min_v"
+echo "tia_out_min_v = $&tia_out_min_v"
+echo "recovery_ps = $&recovery_ps"
+
+* record for the error counter
+set wr_vecnames
+set wr_singlescale
+wrdata dout.txt v(dout)
+.endc

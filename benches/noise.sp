@@ -1,0 +1,53 @@
+Receiver input-referred noise at the slicer input
+
+.include benches/rx_cells.spice
+.include benches/receiver.spice
+.include benches/static_code.spice
+
+* code after calibration at zero offset
+.param cal_code = 42
+.param cal_half = 1
+
+vvdda vdda 0 {vdd}
+vvddd vddd 0 {vddd}
+iphoto vdda pd dc 0 ac 1
+
+.control
+set num_threads=1
+
+* Find the photocurrent that balances the first pair
+dc iphoto 0 25u 0.05u
+let pair_out = v(xrx.xcore.xslicer.n1p) - v(xrx.xcore.xslicer.n1m)
+meas dc balance_a when pair_out=0 cross=1
+let balance_ua = 1e6*balance_a
+echo "balance_ua = $&balance_ua"
+alter iphoto dc = $&balance_a
+op
+let pair_offset_mv = 1000*abs(v(xrx.xcore.rep_out) - v(xrx.xcore.tia_out))
+echo "pair_offset_mv = $&pair_offset_mv"
+set pair_offset = "$&pair_offset_mv"
+
+* Noise at the first pair's output
+noise v(xrx.xcore.xslicer.n1p, xrx.xcore.xslicer.n1m) iphoto dec 40 1meg 1g
+
+* Gains of the pair and of the whole front end at each frequency
+ac dec 40 1meg 1g
+let slicer_input = v(xrx.xcore.rep_out) - v(xrx.xcore.tia_out)
+let pair_gain = abs((v(xrx.xcore.xslicer.n1p) - v(xrx.xcore.xslicer.n1m))/slicer_input)
+let transimpedance = mag(slicer_input)
+meas ac zt_low find transimpedance at=10meg
+
+* Refer the noise to the slicer input, integrate to 1 GHz, divide by the midband transimpedance
+let input_power = (noise1.onoise_spectrum/pair_gain)^2
+let input_integral = integ(input_power)
+let vin_rms = sqrt(input_integral[length(input_integral) - 1])
+let in_rms_ua = 1e6*vin_rms/zt_low
+let vin_rms_mv = 1000*vin_rms
+echo "vin_rms_mv = $&vin_rms_mv"
+if $pair_offset > 1
+  echo "noise: the first pair is not balanced within 1 mV, so no noise figure is given"
+else
+  echo "in_rms_ua = $&in_rms_ua"
+end
+.endc
+.end

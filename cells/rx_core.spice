@@ -1,0 +1,19 @@
+* Receiver core
+
+.subckt rx_core pd rep_in vg out ntail vdda vddd vss
+
+* signal and replica stages
+xtia pd tia_out vg vdda vss tia
+xreplica rep_in rep_out vg vdda vss tia
+
+* photodiode dummy on the replica input, 75 fF with the fringe
+xdummy rep_in vdda cap_cmim w=7.02e-6 l=7.02e-6
+
+* slicer, high while tia_out is below rep_out
+xslicer rep_out tia_out out ntail vdda vddd vss slicer
+
+* Estimate the wiring of the two stage outputs until the core is extracted
+ctia_wire tia_out vss 15f
+crep_wire rep_out vss 15f
+
+.ends rx_core

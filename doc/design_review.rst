@@ -1,0 +1,174 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was drawn, by reviewers who had only
+the requirements and the plan and who worked concrete cases through it. A
+second set of cases came from a later reading of the plan. Each failing case
+below is kept with its fix and the bench or run that now covers it. Bench names
+are those of ``signoff/photon.toml``, and a row name is a row of the
+specification table that ``signoff run`` prints.
+
+Findings of the first review
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 10 28 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - With the photodiode's cathode on the input, light raised the output, Mf's
+       source was the input held at the trip point and its resistance rose with
+       swing. At 200 uA at ss_cold the input fell by about 0.3 V and each 1-to-0
+       edge lost 160 to 210 ps.
+     - serious
+     - Anode on pd, cathode on vdda. tia_out falls with light and Mf's source is
+       the output, so the stage compresses. The DAC pushes its current into rep_in.
+     - link200 at every corner (row overload_errors), printing pd_min_v,
+       tia_out_min_v and recovery_ps.
+   * - R2
+     - A gate string hung from vdda and vss moved Mf's dark conductance 4 to 38
+       times between ss_cold and ff_hot, so either Zt fell below 2 kohm at
+       ff_hot or Mf stayed off at 200 uA at ss_cold.
+     - serious
+     - The string hangs from a foot that tracks the dark level plus Mf's own
+       gate-source voltage, so the code sets Mf's overdrive.
+     - ac at every corner (rows transimpedance and bandwidth) printing
+       mf_share_pct, and link200 at ss_cold.
+   * - R3
+     - The noise bench at code 63 with no light left the first pair 93 to 124 mV
+       off balance, and the slicer's referred noise rose 2 to 10 times.
+     - serious
+     - noise first finds the photocurrent that balances the first pair at code
+       42 with half set, and gives no noise figure when the pair's input
+       difference exceeds 1 mV.
+     - noise at every corner (row noise), printing pair_offset_mv.
+   * - R4
+     - The search left every threshold 0 to 1 uA low, and the budget left out
+       the transimpedance ratio, Mf mismatch and the ramp's delay. Worked samples
+       reached 1.54 uA.
+     - serious
+     - A half-unit source is switched on with the ten-step add, and the
+       threshold is the midpoint of an up and a down ramp.
+     - threshold with 20 mismatch samples at every corner (row
+       threshold_error), printing hysteresis_ua.
+   * - R5
+     - Across the MSB carry up to 62 units toggle, and units sized for ten
+       steps gave 0.37 uA at 3 sigma against 0.15 uA.
+     - serious
+     - Unit sigma of 0.63% or less. The larger gate load on nb and pb is counted
+       in start-up.
+     - threshold with samples (row threshold_error), startup (row startup).
+   * - R6
+     - A reset during traffic re-ran the search on data. One case ended at code
+       61 with no flag, and neither done nor the error was a pin.
+     - moderate
+     - cal_done and cal_err are pins, and a 16-cycle check after the add flags
+       any high sample.
+     - sar (rows logic_bench and logic_reset): light during calibration, reset
+       during traffic, stopped clock. See the open case L1 below.
+   * - R7
+     - A 1 mA inverter needed a 72 to 190 um PMOS whose overlap across Rf cut
+       the bandwidth to 0.31 to 0.65 GHz.
+     - serious
+     - The inverter is sized from the transimpedance-bandwidth product with the
+       overlap counted. Its current is an outcome.
+     - ac at every corner (rows transimpedance and bandwidth).
+   * - R8
+     - At ss_cold a 0.1 V current-source tail forced a first pair of 130 to 270
+       um, loading tia_out with 150 to 300 fF.
+     - serious
+     - First pair in weak inversion at 25 uA a side or less over an rppd tail of
+       about 50 mV, at most 40 fF on tia_out, gain taken in the second pair.
+     - link20 and ac at ss_cold, and the first-cut report in
+       :doc:`failures`.
+   * - R9
+     - At ss_cold the inverter current falls to a third, and a loop with 63 to
+       70 degrees at typical ended at 47 to 56 degrees.
+     - serious
+     - The stability rule is applied at ss_cold. A small capacitor across Rf is
+       the first remedy.
+     - loop at every corner (rows phase_margin and replica_phase_margin).
+   * - R10
+     - rep_in carried about 55 fF where pd carried 130 fF, which moved the
+       replica's phase margin by up to 13 degrees.
+     - moderate
+     - A 75 fF MIM dummy from rep_in to vdda.
+     - loop (row replica_phase_margin).
+   * - R11
+     - A ramp slow enough for a 0.02 uA delay error took 11 minutes a run, 690
+       CPU minutes for 60 runs.
+     - moderate
+     - The midpoint of two 200 ns ramps cancels the delay, and the clock stops
+       after cal_done.
+     - threshold run time, measured in CI and given in the README.
+
+Cases from the second reading
+-----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 10 28 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - The rows that bind on the extracted core (link errors at 20 uA,
+       transimpedance, bandwidth, noise, phase margin) are measured on the
+       schematic. Wiring could take a 950 MHz schematic to 850 MHz while the row
+       still passes.
+     - serious
+     - Not built yet. The core layout and its extraction come with the next
+       stage of work, and each of these benches will then take the extracted
+       rx_core. Until then every such row is listed in ``signoff/pending`` as
+       measured on the schematic only.
+     - ``signoff/pending`` rows for the core layout.
+   * - S2
+     - Calibration could start before the bias settles, because the start-up
+       row allows 1000 ns and nothing set a minimum reset time. A pb node 9 mV
+       short would leave the threshold up to 2.2 uA high.
+     - serious
+     - rst_n must stay low for at least 0.5 us after both supplies are valid.
+       The threshold bench ramps both supplies, holds reset for exactly that
+       time and then calibrates, so every threshold sample includes the
+       start-up. startup prints pb_settle_1mv_ns and nb_settle_1mv_ns.
+     - threshold (row threshold_error), startup.
+   * - S3
+     - Integrating the noise at the first pair's output and dividing by one
+       midband gain lets the pair's own roll-off filter the noise it measures.
+       A 700 MHz pair turns 0.70 uA into 0.57 uA.
+     - moderate
+     - The output noise density is divided by the pair's gain at each frequency
+       (from an AC run at the same points), then integrated to 1 GHz and divided
+       by the midband transimpedance.
+     - noise (row noise).
+
+Open cases found while building
+-------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 10 28 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - Light during calibration raises the search result by up to 20 codes. If
+       it rises by more than 9.5 codes, the added threshold sits above the
+       20 uA peak, so the 16-cycle check never sees a high sample and
+       cal_done rises with a threshold above the signal.
+     - serious
+     - None yet. A second check one or two codes above the null would catch
+       most of these cases, and it changes the calibration sequence, so it goes
+       through the same review before it is built.
+     - sar prints undetected_light, the count of such cases in its sweep.

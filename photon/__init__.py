@@ -1,0 +1,1 @@
+"""Receiver bench support: stimulus, PRBS and error counting."""

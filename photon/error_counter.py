@@ -1,0 +1,173 @@
+"""Error counter for the receiver's link benches.
+
+The record is the slicer's buffered output as ngspice's wrdata writes it: a
+header line naming the vectors, then one "time value" pair a line. The counter
+regenerates the transmitted PRBS, sweeps the delay between the light and the
+sampling instant across whole bits and fractions of a bit, and reports the
+errors at the centre of the widest error-free window (or the fewest errors
+where none is free).
+"""
+
+import argparse
+import math
+import os
+import sys
+from bisect import bisect_left
+from dataclasses import dataclass
+
+from photon.prbs import prbs
+
+PHASES_PER_BIT = 64
+
+
+class RecordError(Exception):
+    """The record is missing, truncated or garbled."""
+
+
+@dataclass
+class Result:
+    errors: int
+    bits: int
+    eye_ui: float
+    delay_ns: float
+
+
+def read_record(path):
+    """Read a two-column wrdata record and return times and values."""
+    if not os.path.isfile(path):
+        raise RecordError(f"no record at {path}")
+    with open(path, encoding="ascii", errors="strict") as handle:
+        try:
+            lines = handle.read().splitlines()
+        except UnicodeDecodeError as error:
+            raise RecordError(f"{path}: not text ({error})") from error
+    if not lines:
+        raise RecordError(f"{path}: empty record")
+
+    header = lines[0].split()
+    if len(header) != 2 or not header[0].startswith("time"):
+        raise RecordError(f"{path}: first line is not a 'time value' header")
+
+    times, values = [], []
+    for number, line in enumerate(lines[1:], start=2):
+        fields = line.split()
+        if len(fields) != 2:
+            raise RecordError(f"{path}:{number}: expected 2 fields, found {len(fields)}")
+        try:
+            time, value = float(fields[0]), float(fields[1])
+        except ValueError as error:
+            raise RecordError(f"{path}:{number}: {error}") from error
+        if not (math.isfinite(time) and math.isfinite(value)):
+            raise RecordError(f"{path}:{number}: value is not finite")
+        if times and time <= times[-1]:
+            raise RecordError(f"{path}:{number}: time does not increase")
+        times.append(time)
+        values.append(value)
+    if len(times) < 2:
+        raise RecordError(f"{path}: fewer than two samples")
+    return times, values
+
+
+def level_at(times, values, time):
+    """Linear interpolation of the record at one instant."""
+    index = bisect_left(times, time)
+    if index == 0:
+        return values[0]
+    if index >= len(times):
+        return values[-1]
+    t0, t1 = times[index - 1], times[index]
+    v0, v1 = values[index - 1], values[index]
+    return v0 + (v1 - v0) * (time - t0) / (t1 - t0)
+
+
+def transmitted(order, lead, bits):
+    """Bits sent: the last `lead` bits of the period, then one whole period."""
+    period = prbs(order)
+    if bits > len(period):
+        raise ValueError("bits exceeds one PRBS period")
+    return period[len(period) - lead:] + period[:bits]
+
+
+def count_errors(times, values, *, bit_s, start_s, threshold, order=7, lead=8, bits=127,
+                 max_delay_bits=4):
+    """Sweep the sampling delay and return the result at the best delay."""
+    sent = transmitted(order, lead, bits)
+    last_needed = start_s + (lead + bits + max_delay_bits) * bit_s
+    if times[0] > start_s or times[-1] < last_needed:
+        raise RecordError(
+            f"record spans {times[0]:.4g} to {times[-1]:.4g} s, needs {start_s:.4g} to {last_needed:.4g} s")
+
+    steps = max_delay_bits * PHASES_PER_BIT
+    errors = []
+    for step in range(steps + 1):
+        delay = step * bit_s / PHASES_PER_BIT
+        received = [
+            level_at(times, values, start_s + delay + (index + 0.5) * bit_s) > threshold
+            for index in range(lead, lead + bits)
+        ]
+        errors.append(sum(int(got) != want for got, want in zip(received, sent[lead:])))
+
+    # Find the widest run of error-free delays
+    best_start, best_length, run_start = None, 0, None
+    for step, count in enumerate(errors + [1]):
+        if count == 0 and run_start is None:
+            run_start = step
+        elif count != 0 and run_start is not None:
+            if step - run_start > best_length:
+                best_start, best_length = run_start, step - run_start
+            run_start = None
+
+    if best_start is not None:
+        centre = best_start + (best_length - 1) / 2
+        delay = centre * bit_s / PHASES_PER_BIT
+        eye_ui = best_length / PHASES_PER_BIT
+        # Clip windows that touch the sweep's ends: their true width is unknown
+        if best_start == 0 or best_start + best_length - 1 == steps:
+            eye_ui = min(eye_ui, 1.0)
+        return Result(errors=0, bits=bits, eye_ui=eye_ui, delay_ns=delay * 1e9)
+
+    fewest = min(errors)
+    step = errors.index(fewest)
+    return Result(errors=fewest, bits=bits, eye_ui=0.0, delay_ns=step * bit_s / PHASES_PER_BIT * 1e9)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("record", nargs="?", help="wrdata file (default: $SIGNOFF_DIR/dout.txt)")
+    parser.add_argument("--rate-gbps", type=float, required=True)
+    parser.add_argument("--start-ns", type=float, required=True, help="time of the first lead-in bit")
+    parser.add_argument("--order", type=int, default=7)
+    parser.add_argument("--lead", type=int, default=8)
+    parser.add_argument("--bits", type=int, default=127)
+    parser.add_argument("--threshold", type=float, help="logic threshold in volts (default: half of vddd)")
+    parser.add_argument("--prefix", default="", help="prefix for the printed figure names")
+    args = parser.parse_args(argv)
+
+    record = args.record
+    if record is None:
+        if "SIGNOFF_DIR" not in os.environ:
+            parser.error("no record given and SIGNOFF_DIR is not set")
+        record = os.path.join(os.environ["SIGNOFF_DIR"], "dout.txt")
+    threshold = args.threshold
+    if threshold is None:
+        threshold = float(os.environ.get("SIGNOFF_VDDD", os.environ.get("SIGNOFF_VDD", "1.2"))) / 2
+
+    print(f"error counter: reading {record}", file=sys.stderr)
+    try:
+        times, values = read_record(record)
+        result = count_errors(times, values, bit_s=1e-9 / args.rate_gbps, start_s=args.start_ns * 1e-9,
+                              threshold=threshold, order=args.order, lead=args.lead, bits=args.bits)
+    except RecordError as error:
+        print(f"error counter: {error}", file=sys.stderr)
+        return 1
+
+    prefix = args.prefix
+    print(f"{prefix}errors = {result.errors}")
+    print(f"{prefix}bits = {result.bits}")
+    print(f"{prefix}eye_ui = {result.eye_ui:.4f}")
+    print(f"{prefix}delay_ns = {result.delay_ns:.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,107 @@
+// Receiver threshold calibration
+
+`timescale 1ns / 1ps
+
+module rx_cal #(
+  parameter int unsigned BitCycles   = 4,
+  parameter int unsigned CheckCycles = 16,
+  parameter int unsigned StepsAbove  = 10
+) (
+  input  logic       clk,
+  input  logic       rst_n,
+  input  logic       cmp,
+  output logic [5:0] code,
+  output logic       half,
+  output logic       cal_done,
+  output logic       cal_err
+);
+
+  typedef enum logic [2:0] {
+    Search,
+    Settle,
+    Check,
+    Done,
+    Failed
+  } state_t;
+
+  localparam int unsigned CountWidth = $clog2(CheckCycles + 1);
+  localparam logic [5:0]  TopCode    = 6'd63 - 6'(StepsAbove);
+
+  state_t                state;
+  logic [1:0]            cmp_sync;
+  logic [2:0]            bit_index;
+  logic [CountWidth-1:0] count;
+  logic                  range_err;
+  logic                  light_seen;
+  logic [5:0]            trial_bit;
+  logic [5:0]            kept;
+
+  // Synchronise the slicer output
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) cmp_sync <= 2'b00;
+    else        cmp_sync <= {cmp_sync[0], cmp};
+  end
+
+  // Keep the trial bit while the threshold is still below the dark level
+  assign trial_bit = 6'b1 << bit_index;
+  assign kept      = cmp_sync[1] ? code : (code & ~trial_bit);
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      state      <= Search;
+      code       <= 6'd32;
+      half       <= 1'b0;
+      bit_index  <= 3'd5;
+      count      <= '0;
+      range_err  <= 1'b0;
+      light_seen <= 1'b0;
+    end else begin
+      case (state)
+        Search: begin
+          if (count == CountWidth'(BitCycles - 1)) begin
+            count <= '0;
+            if (bit_index == 3'd0) begin
+              // Move the threshold above the dark level
+              half      <= 1'b1;
+              state     <= Settle;
+              range_err <= (kept == 6'd0) || (kept > TopCode);
+              code      <= (kept > TopCode) ? 6'd63 : kept + 6'(StepsAbove);
+            end else begin
+              code      <= kept | (trial_bit >> 1);
+              bit_index <= bit_index - 3'd1;
+            end
+          end else begin
+            count <= count + 1'b1;
+          end
+        end
+
+        Settle: begin
+          if (count == CountWidth'(BitCycles - 1)) begin
+            count <= '0;
+            state <= Check;
+          end else begin
+            count <= count + 1'b1;
+          end
+        end
+
+        // Flag light seen during calibration
+        Check: begin
+          light_seen <= light_seen | cmp_sync[1];
+          if (count == CountWidth'(CheckCycles - 1)) begin
+            count <= '0;
+            if (range_err || light_seen || cmp_sync[1]) state <= Failed;
+            else                                        state <= Done;
+          end else begin
+            count <= count + 1'b1;
+          end
+        end
+
+        default: ;
+      endcase
+    end
+  end
+
+  assign cal_done = (state == Done);
+  assign cal_err  = (state == Failed) || range_err;
+
+endmodule

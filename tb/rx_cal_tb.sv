@@ -1,0 +1,185 @@
+// Calibration logic testbench
+
+`timescale 1ns / 1ps
+
+module rx_cal_tb;
+
+  localparam real ClockPeriod = 10.0;
+  localparam real BitPeriod   = 0.8;
+  localparam real SettleDelay = 12.0;
+  localparam real LightUa     = 20.0;
+
+  logic       clk;
+  logic       rst_n;
+  logic       cmp;
+  logic [5:0] code;
+  logic       half;
+  logic       cal_done;
+  logic       cal_err;
+
+  real    offset_ua;
+  real    threshold_ua;
+  real    photo_ua;
+  logic   clock_on;
+  logic   light_on;
+  logic   reset_seen;
+  logic   [6:0] lfsr;
+  integer failures;
+  integer unknown_outputs;
+  integer undetected_light;
+  integer cases;
+
+  rx_cal dut (
+    .clk      (clk),
+    .rst_n    (rst_n),
+    .cmp      (cmp),
+    .code     (code),
+    .half     (half),
+    .cal_done (cal_done),
+    .cal_err  (cal_err)
+  );
+
+  // Clock that can be stopped
+  initial clk = 1'b0;
+  always begin
+    #(ClockPeriod / 2);
+    if (clock_on) clk = ~clk;
+  end
+
+  // PRBS7 light at 1.25 Gb/s
+  initial lfsr = 7'h7f;
+  always #(BitPeriod) begin
+    lfsr     = {lfsr[5:0], lfsr[6] ^ lfsr[5]};
+    photo_ua = (light_on && lfsr[0]) ? LightUa : 0.0;
+  end
+
+  // Front end: threshold follows the DAC after the analog settling time
+  always @(code or half) begin
+    #(SettleDelay);
+    threshold_ua = $itor(code) - 32.0 + (half ? 0.5 : 0.0) + offset_ua;
+  end
+
+  always @(photo_ua or threshold_ua) cmp = (photo_ua > threshold_ua);
+
+  // Count unknown outputs at every clock edge once reset has been asserted
+  always @(clk) begin
+    if (reset_seen && ((^{code, half, cal_done, cal_err}) === 1'bx)) unknown_outputs = unknown_outputs + 1;
+  end
+
+  task automatic run_calibration(input real offset, input logic light);
+    offset_ua    = offset;
+    threshold_ua = offset;
+    light_on     = light;
+    clock_on     = 1'b1;
+    rst_n        = 1'b0;
+    #(3 * ClockPeriod);
+    rst_n = 1'b1;
+    #(60 * ClockPeriod);
+  endtask
+
+  task automatic fail(input string what);
+    failures = failures + 1;
+    $display("FAIL %s: offset %0.2f uA, code %0d, half %0b, done %0b, err %0b",
+             what, offset_ua, code, half, cal_done, cal_err);
+  endtask
+
+  // Check one dark calibration against the threshold it should reach
+  task automatic check_dark(input real offset);
+    real  final_ua;
+    logic in_range;
+    run_calibration(offset, 1'b0);
+    cases    = cases + 1;
+    final_ua = $itor(code) - 32.0 + (half ? 0.5 : 0.0) + offset;
+    in_range = (offset > -21.5) && (offset < 30.5);
+    if (in_range) begin
+      if (!cal_done || cal_err) fail("dark calibration did not finish cleanly");
+      else if (final_ua < 9.5 || final_ua > 10.5) fail("threshold outside 9.5 to 10.5 uA");
+    end else if (offset < -23.0 || offset > 31.5) begin
+      if (cal_done || !cal_err) fail("out-of-range offset not flagged");
+    end
+  endtask
+
+  // Light during calibration must be flagged wherever the check can see it
+  task automatic check_light(input real offset);
+    real final_ua;
+    run_calibration(offset, 1'b1);
+    cases    = cases + 1;
+    final_ua = $itor(code) - 32.0 + (half ? 0.5 : 0.0) + offset;
+    if (cal_done) begin
+      if (final_ua < LightUa) fail("light during calibration not flagged");
+      else undetected_light = undetected_light + 1;
+    end else if (!cal_err) begin
+      fail("calibration under light neither done nor flagged");
+    end
+  endtask
+
+  initial begin
+    integer step;
+    failures         = 0;
+    unknown_outputs  = 0;
+    undetected_light = 0;
+    cases            = 0;
+    clock_on         = 1'b0;
+    reset_seen       = 1'b0;
+    light_on         = 1'b0;
+    offset_ua        = 0.0;
+    threshold_ua     = 0.0;
+    photo_ua         = 0.0;
+
+    // Reset with no clock: outputs must be known
+    $display("sar bench: reset test");
+    rst_n = 1'b1;
+    #1 rst_n = 1'b0;
+    reset_seen = 1'b1;
+    #5;
+    if (((^{code, half, cal_done, cal_err}) === 1'bx)) begin
+      unknown_outputs = unknown_outputs + 1;
+      $display("FAIL unknown output in reset without a clock: %b %b %b %b", code, half, cal_done, cal_err);
+    end
+    if (code !== 6'd32 || half !== 1'b0 || cal_done !== 1'b0 || cal_err !== 1'b0)
+      fail("reset values");
+
+    // Offsets across and beyond the range
+    $display("sar bench: dark offsets");
+    for (step = -70; step <= 70; step = step + 1) check_dark(0.47 * step);
+
+    // Light during calibration
+    $display("sar bench: light during calibration");
+    for (step = -8; step <= 8; step = step + 1) check_light(0.61 * step);
+
+    // Reset during traffic
+    $display("sar bench: reset during traffic");
+    run_calibration(1.3, 1'b0);
+    if (!cal_done) fail("calibration before traffic");
+    light_on = 1'b1;
+    #(200 * BitPeriod);
+    check_light(1.3);
+
+    // Stopped clock during the search
+    $display("sar bench: stopped clock");
+    offset_ua    = -4.2;
+    threshold_ua = -4.2;
+    light_on     = 1'b0;
+    clock_on     = 1'b1;
+    rst_n        = 1'b0;
+    #(3 * ClockPeriod);
+    rst_n = 1'b1;
+    #(9 * ClockPeriod);
+    clock_on = 1'b0;
+    #(100 * ClockPeriod);
+    if (cal_done || cal_err) fail("outputs moved while the clock was stopped");
+    clock_on = 1'b1;
+    #(60 * ClockPeriod);
+    cases = cases + 1;
+    if (!cal_done || cal_err) fail("calibration after a stopped clock");
+    else if ($itor(code) - 32.0 + 0.5 - 4.2 < 9.5 || $itor(code) - 32.0 + 0.5 - 4.2 > 10.5)
+      fail("threshold after a stopped clock");
+
+    $display("cases = %0d", cases);
+    $display("undetected_light = %0d", undetected_light);
+    $display("failures = %0d", failures);
+    $display("unknown_outputs = %0d", unknown_outputs);
+    $finish;
+  end
+
+endmodule
