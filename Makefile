@@ -6,7 +6,7 @@ RTL := build/rtl
 CONFIG := signoff/photon.toml
 PHOTON := photon/stimulus.py photon/prbs.py photon/error_counter.py
 
-.PHONY: all rtl stimulus sim test pytest signoff sar-bench cases clean
+.PHONY: all deps rtl stimulus sim test blocks sar-bench cases clean
 
 all: rtl stimulus
 
@@ -33,11 +33,23 @@ $(STIM)/link1g6.inc: $(PHOTON)
 sim: all
 	signoff sim $(CONFIG) link20 --corner tt
 
+# test runner for the Python code
+deps:
+	@$(PYTHON) -c "import pytest" 2>/dev/null || $(PYTHON) -m pip install --quiet --disable-pip-version-check pytest
+
 # everything that CI runs
-test: all
+test: deps all
 	$(PYTHON) -m pytest -q tests
 	signoff run $(CONFIG); status=$$?; \
 	echo "Pending items (signoff/pending):"; cat signoff/pending; exit $$status
+
+# block testbenches at one corner, for example: make blocks CORNER=ss_cold
+CORNER ?= tt
+BLOCK_BENCHES := tia_ac tia_overload slicer_dc slicer_stages slicer_prbs slicer_overload \
+	dac_dc dac_step dac_noise dac_startup
+
+blocks:
+	signoff sim benches/blocks/blocks.toml $(BLOCK_BENCHES) --corner $(CORNER) -j 4 --out build/blocks/$(CORNER)
 
 # calibration logic testbench, run by signoff in its own folder
 sar-bench:

@@ -11,22 +11,22 @@ rvdda vdda_pin vdda 0.5
 vvddd vddd_pin 0 pwl(0 0 1u {vddd})
 rvddd vddd_pin vddd 0.5
 
-* Release reset the minimum reset time (0.5 us) after both supplies are valid
-vrst rst_src 0 pwl(0 0 1.5u 0 1.5001u {vddd})
+* Release reset the minimum reset time (1 us) after both supplies are valid
+vrst rst_src 0 pwl(0 0 2u 0 2.0001u {vddd})
 rrst rst_src rst_n 1k
 
 * Stop the clock once calibration is done, in its low phase
 vclk clock_free 0 pulse(0 {vddd} 5n 100p 100p 4.9n 10n)
-bclk clk_src 0 v = time < 2.002u ? v(clock_free) : 0
+bclk clk_src 0 v = time < 2.502u ? v(clock_free) : 0
 rclk clk_src clk 200
 
 * photocurrent ramps up to 20 uA and back, 200 ns each way
-iphoto vdda pd pwl(0 0 2.05u 0 2.25u 20u 2.45u 0)
+iphoto vdda pd pwl(0 0 2.55u 0 2.75u 20u 2.95u 0)
 
 .control
 set num_threads=1
 save v(cmp) v(vddd_pin) v(cal_done) v(cal_err) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(half)
-tran 20p 2.5u 0 1n
+tran 20p 3u 0 1n
 
 * calibration result
 let logic_one = vecmax(v(vddd_pin))
@@ -34,17 +34,17 @@ let code_value = (v(code0)+2*v(code1)+4*v(code2)+8*v(code3)+16*v(code4)+32*v(cod
 let half_value = v(half)/logic_one
 let done_value = v(cal_done)/logic_one
 let err_value = v(cal_err)/logic_one
-meas tran cal_code find code_value at=2.04u
-meas tran cal_half find half_value at=2.04u
-meas tran cal_done find done_value at=2.04u
-meas tran cal_err find err_value at=2.04u
+meas tran cal_code find code_value at=2.54u
+meas tran cal_half find half_value at=2.54u
+meas tran cal_done find done_value at=2.54u
+meas tran cal_err find err_value at=2.54u
 
 * switching currents on the way up and down; their midpoint cancels the slicer's delay
 let decision = v(cmp) - 0.5*v(vddd_pin)
-meas tran switch_up when decision=0 rise=1 td=2.05u
-meas tran switch_down when decision=0 fall=1 td=2.25u
-let current_up_ua = 20*(switch_up - 2.05u)/200n
-let current_down_ua = 20*(2.45u - switch_down)/200n
+meas tran switch_up when decision=0 rise=1 td=2.55u
+meas tran switch_down when decision=0 fall=1 td=2.75u
+let current_up_ua = 20*(switch_up - 2.55u)/200n
+let current_down_ua = 20*(2.95u - switch_down)/200n
 let threshold_ua = (current_up_ua + current_down_ua)/2
 let error_ua = abs(threshold_ua - 10)
 let hysteresis_ua = current_up_ua - current_down_ua

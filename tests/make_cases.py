@@ -40,30 +40,30 @@ def points(segments, end):
     return corners
 
 
-def write(name, corners, header="time v(dout)", cut=None):
+def write(directory, name, corners, header="time v(dout)", cut=None):
     lines = [header] + [f"{time:.6e} {value:.6e}" for time, value in corners]
     text = "\n".join(lines) + "\n"
     if cut is not None:
         text = text[:cut]
-    with open(os.path.join(HERE, name), "w", encoding="ascii") as handle:
+    with open(os.path.join(directory, name), "w", encoding="ascii") as handle:
         handle.write(text)
-    print(f"wrote tests/cases/{name}")
+    print(f"wrote {os.path.join(directory, name)}")
 
 
-def main():
-    os.makedirs(HERE, exist_ok=True)
+def main(directory=HERE):
+    os.makedirs(directory, exist_ok=True)
     sent = transmitted(7, LEAD, BITS) + [0] * TAIL_BITS
     end = START + (len(sent) + DELAY_BITS) * BIT
 
     # Clean record with a known delay
     clean = points(levels([bit * HIGH for bit in sent], DELAY_BITS), end)
-    write("clean.txt", clean)
+    write(directory, "clean.txt", clean)
 
     # Flip whole bits inside the compared period
     flipped = list(sent)
     for index in FLIPPED:
         flipped[LEAD + index] ^= 1
-    write("flips.txt", points(levels([bit * HIGH for bit in flipped], DELAY_BITS), end))
+    write(directory, "flips.txt", points(levels([bit * HIGH for bit in flipped], DELAY_BITS), end))
 
     # Ones held for part of the bit only, early or late in the interval
     for name, offset in (("early.txt", 0.0), ("late.txt", 1.0 - NARROW_ONES)):
@@ -73,16 +73,16 @@ def main():
                 segments += [(time, 0.0), (time + offset * BIT, HIGH), (time + (offset + NARROW_ONES) * BIT, 0.0)]
             else:
                 segments.append((time, 0.0))
-        write(name, points(segments, end))
+        write(directory, name, points(segments, end))
 
     # Damaged records
-    write("short.txt", [corner for corner in clean if corner[0] < START + 100 * BIT])
+    write(directory, "short.txt", [corner for corner in clean if corner[0] < START + 100 * BIT])
     full = "\n".join(["time v(dout)"] + [f"{t:.6e} {v:.6e}" for t, v in clean]) + "\n"
-    write("cut.txt", clean, cut=len(full) - 16)
+    write(directory, "cut.txt", clean, cut=len(full) - 16)
     garbled = list(clean)
     garbled[len(garbled) // 2] = (garbled[len(garbled) // 2][0], float("nan"))
-    write("garbled.txt", garbled)
-    write("no_header.txt", clean, header="0.0 0.0")
+    write(directory, "garbled.txt", garbled)
+    write(directory, "no_header.txt", clean, header="0.0 0.0")
 
 
 if __name__ == "__main__":

@@ -100,3 +100,10 @@ def test_command_fails_on_bad_record(name, capsys):
     status = error_counter.main([os.path.join(CASES, name), "--rate-gbps", "1.25", "--start-ns", "20"])
     assert status == 1
     assert "errors =" not in capsys.readouterr().out
+
+
+def test_committed_cases_match_their_generator(tmp_path):
+    make_cases.main(str(tmp_path))
+    for name in sorted(os.listdir(tmp_path)):
+        with open(tmp_path / name, encoding="ascii") as fresh, open(os.path.join(CASES, name), encoding="ascii") as kept:
+            assert fresh.read() == kept.read(), name

@@ -1,0 +1,170 @@
+* Calibration DAC static transfer and compliance
+
+.include cells/bias.spice
+.include cells/cal_dac.spice
+.csparam vhigh={vddd}
+
+* Supplies, split so the DAC current can be read alone
+Vbias vdda_bias 0 {vdd}
+Vdac vdda_dac 0 {vdd}
+Vref vdda_ref 0 {vdd}
+
+* Reference current with a realistic source impedance
+Iref vdda_ref ibias dc 10u
+Rref vdda_ref ibias 10meg
+Cref vdda_ref ibias 0.5p
+
+* Code drivers, each with a standard-cell output resistance
+Vc0 c0s 0 dc 0
+Vc1 c1s 0 dc 0
+Vc2 c2s 0 dc 0
+Vc3 c3s 0 dc 0
+Vc4 c4s 0 dc 0
+Vc5 c5s 0 dc 0
+Vh hs 0 dc 0
+Rc0 c0s c0 2k
+Rc1 c1s c1 2k
+Rc2 c2s c2 2k
+Rc3 c3s c3 2k
+Rc4 c4s c4 2k
+Rc5 c5s c5 2k
+Rh hs h 2k
+
+* Replica input held at the dark level
+Vout out 0 dc 0.6 ac 1
+
+Xbias ibias nb pb ntail vdda_bias 0 bias
+Xdac out c0 c1 c2 c3 c4 c5 h pb nb vdda_dac 0 cal_dac
+
+.control
+set num_threads=1
+option method=gear reltol=1e-4
+
+* Step through every code with half low, then high
+echo "stepping 128 codes"
+let iout = vector(128)
+let supply = vector(2)
+let k = 0
+while k < 128
+  let code = k % 64
+  let bit0 = vhigh * (code % 2)
+  let bit1 = vhigh * (floor(code / 2) % 2)
+  let bit2 = vhigh * (floor(code / 4) % 2)
+  let bit3 = vhigh * (floor(code / 8) % 2)
+  let bit4 = vhigh * (floor(code / 16) % 2)
+  let bit5 = vhigh * (floor(code / 32) % 2)
+  let bith = vhigh * floor(k / 64)
+  alter vc0 dc = bit0
+  alter vc1 dc = bit1
+  alter vc2 dc = bit2
+  alter vc3 dc = bit3
+  alter vc4 dc = bit4
+  alter vc5 dc = bit5
+  alter vh dc = bith
+  op
+  let iout[k] = i(vout)
+  if k = 106
+    let supply[0] = -i(vdac)
+    let supply[1] = -i(vbias)
+  end
+  let k = k + 1
+end
+
+* Gain, zero and half unit
+let lsb = (iout[63] - iout[0]) / 63
+let lsb_ua = lsb * 1e6
+let gain_error_pct = 100 * (lsb / 1u - 1)
+let zero_ua = iout[32] * 1e6
+let zero_half_ua = iout[96] * 1e6 - 0.5
+let halfstep = vector(64)
+let k = 0
+while k < 64
+  let halfstep[k] = iout[k + 64] - iout[k]
+  let k = k + 1
+end
+let half_lsb = mean(halfstep) / lsb
+
+* INL and DNL against the end points of each half
+let inl = vector(128)
+let dnl = vector(126)
+let k = 0
+while k < 128
+  let base = 64 * floor(k / 64)
+  let span = (iout[base + 63] - iout[base]) / 63
+  let inl[k] = (iout[k] - iout[base] - (k - base) * span) / span
+  let k = k + 1
+end
+let k = 0
+let j = 0
+while k < 127
+  if k % 64 < 63
+    let base = 64 * floor(k / 64)
+    let span = (iout[base + 63] - iout[base]) / 63
+    let dnl[j] = (iout[k + 1] - iout[k]) / span - 1
+    let j = j + 1
+  end
+  let k = k + 1
+end
+let inl_lsb = vecmax(abs(inl))
+let dnl_lsb = vecmax(abs(dnl))
+let msb_step_ua = (iout[32] - iout[31]) * 1e6
+let ten_step_ua = (iout[105] - iout[31]) * 1e6
+let unit_ua = (iout[1] - iout[0]) * 1e6
+let unit_error_pct = 100 * ((iout[1] - iout[0]) / lsb - 1)
+let idac_ua = supply[0] * 1e6
+let ibias_ua = supply[1] * 1e6
+print lsb_ua gain_error_pct zero_ua zero_half_ua half_lsb inl_lsb dnl_lsb
+print unit_ua unit_error_pct msb_step_ua ten_step_ua idac_ua ibias_ua
+
+* Output capacitance at code 42 with half set
+echo "output capacitance"
+alter vc0 dc = 0
+alter vc1 dc = vhigh
+alter vc2 dc = 0
+alter vc3 dc = vhigh
+alter vc4 dc = 0
+alter vc5 dc = vhigh
+alter vh dc = vhigh
+ac lin 1 100meg 100meg
+let cout_ff = abs(imag(i(vout))) / (2 * pi * 100e6) * 1e15
+print cout_ff
+
+* Drift of the code 42 current over the out range
+dc vout 0.5 0.7 0.2
+let drift_ua = (i(vout)[1] - i(vout)[0]) * 1e6
+print drift_ua
+
+* Sink alone at code 0, sources added at code 63 with half
+echo "compliance sweeps"
+alter vc0 dc = 0
+alter vc1 dc = 0
+alter vc3 dc = 0
+alter vc5 dc = 0
+alter vh dc = 0
+dc vout 0.2 1.0 0.005
+let sink = -i(vout)
+set sinkplot = $curplot
+alter vc0 dc = vhigh
+alter vc1 dc = vhigh
+alter vc2 dc = vhigh
+alter vc3 dc = vhigh
+alter vc4 dc = vhigh
+alter vc5 dc = vhigh
+alter vh dc = vhigh
+dc vout 0.2 1.0 0.005
+let sources = i(vout) + {$sinkplot}.sink
+let sink = {$sinkplot}.sink
+* Saturation edge where a current leaves its tangent at 0.6 V by 1%
+let vsweep = 0.2 + 0.005 * vector(161)
+let sinkslope = (sink[82] - sink[78]) / 0.02
+let sourceslope = (sources[82] - sources[78]) / 0.02
+let sinklow = sink - sink[80] - sinkslope * (vsweep - 0.6) + 0.01 * sink[80]
+let sourcelow = sources - sources[80] - sourceslope * (vsweep - 0.6) + 0.01 * sources[80]
+meas dc sink_edge when sinklow=0 cross=1
+meas dc source_edge when sourcelow=0 cross=last
+let sink_margin_mv = (0.5 - sink_edge) * 1000
+let source_margin_mv = (source_edge - 0.7) * 1000
+print sink_margin_mv source_margin_mv
+.endc
+
+.end

@@ -1,0 +1,102 @@
+# ravel-photon
+
+ravel-photon is a 1.25 Gb/s optical receiver front end for a short-reach optical link, built in IHP SG13G2 on sg13_lv devices at 1.2 V. It turns the photocurrent of an on-chip photodiode into a logic-level bit, and it sets its own decision threshold at start-up. An inverter shunt-feedback TIA, whose feedback is an rppd resistor in parallel with a triode NMOS, drives a slicer against a matched replica stage. A 6-bit bipolar current DAC at the replica's input nulls the offset between the two with no light and then moves the threshold to half of the nominal 20 uA signal. A SystemVerilog successive-approximation search runs that calibration.
+
+```
+      vg_code[3:0]                                       clk  rst_n
+           |                                               |     |
+     +-----v-----+ vg                                  +---v-----v---+
+     | gate_bias |--+-----------+                      |   rx_cal    |--> cal_done
+     +-----------+  |           |                      |  SAR logic  |--> cal_err
+                    |           |                      +--^-------+--+
+vdda                |           |                         | cmp   | code[5:0], half
+ |  photodiode +----v----+      |       +---------+       |       |
+ +---|<|--pd---|   tia   |--tia_out---->|         |--cmp--+--> capture flop,
+     (bench)   +---------+      |       | slicer  |              output buffer --> dout
+               +----v----+      |       |         |
+   rep_in ---->| replica |--rep_out---->|         |
+     |  75 fF  +---------+              +----^----+
+     |  dummy                                | ntail
++----+----+            nb, pb          +-----+----+
+| cal_dac |<---------------------------|   bias   |<--- ibias (10 uA)
++----^----+                            +----------+
+     +----- code[5:0], half through standard-cell buffers
+```
+
+## Results
+
+Every figure below is from the schematic with estimated wire loads, at the corners of the specification (tt: 1.20 V, 27 C; ss_cold: ss, 1.14 V, 0 C, passives wcs; ff_hot: ff, 1.26 V, 85 C, passives bcs). They were printed by `signoff run signoff/photon.toml` (the run that `make test` starts) and are the worst value over the corners unless a corner is named. The core is not drawn yet, so no figure is from an extracted layout, and rows that bind on the extracted core stay open.
+
+| Row | Limit | Figure | Worst at | Bench |
+|---|---|---|---|---|
+| PRBS7 errors at 1.25 Gb/s, 20 uA p-p, after calibration | 0 | RESULT_LINK20 | every corner | link20 |
+| PRBS7 errors at 1.25 Gb/s, 200 uA p-p | 0 | RESULT_LINK200 | every corner | link200 |
+| Transimpedance at 10 MHz | at least 2.0 kohm | RESULT_ZT | ff_hot | ac |
+| -3 dB bandwidth | at least 900 MHz | RESULT_BW | ss_cold | ac |
+| Input-referred noise to 1 GHz | at most 0.6 uA rms | RESULT_NOISE | RESULT_NOISE_CORNER | noise |
+| TIA loop phase margin | at least 55 deg | RESULT_PM | ss_cold | loop |
+| Replica loop phase margin | at least 55 deg | RESULT_RPM | ss_cold | loop |
+| Start-up settling after a 1 us supply ramp | at most 1000 ns | RESULT_STARTUP | RESULT_STARTUP_CORNER | startup |
+| Threshold error after calibration, 20 mismatch samples | at most 1.5 uA | RESULT_THRESHOLD | RESULT_THRESHOLD_CORNER | threshold |
+| Offset before calibration, 20 mismatch samples (reported) | none | RESULT_OFFSET | | threshold |
+| Power while receiving, both supplies | at most 8 mW at tt | RESULT_POWER | tt | link20 |
+| PRBS7 errors at 1.6 Gb/s, 20 uA p-p (stretch) | 0 | RESULT_LINK1G6 | every corner | link1g6 |
+| Calibration logic testbench failures | 0 | RESULT_SAR | | sar |
+| Outputs unknown after reset in Icarus | 0 | RESULT_RESET | | sar |
+
+Open items are listed in `signoff/pending`, which CI prints after every run: the core layout and its extracted netlist, the Verilog-A model, the OpenROAD flow of the calibration logic, and the planted faults that belong to those parts.
+
+## Getting started
+
+You need the machine's EDA tools on the PATH: `signoff` (the project's sign-off command), ngspice 45 with XSPICE's `d_cosim` and its Icarus bridge (`ivlng.so`), Icarus Verilog 13, Python 3 and the IHP SG13G2 kit under `$PDK_ROOT`. `signoff` runs every check of the specification, and only its last line `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list.
+
+Run the receiver at typical (calibration, then one PRBS7 period at 1.25 Gb/s and 20 uA). It prints the error count, the eye width in unit intervals and the calibration code:
+
+    make sim
+
+Build everything from source and run all that CI runs (the Python tests, then `signoff run` on `signoff/photon.toml`, then the pending list):
+
+    make test
+
+`.ci/run` installs what it needs and runs `make test`. A whole run took RESULT_CI_TIME on 8 cores. The longest bench is RESULT_LONGEST.
+
+## Pins
+
+| Pin | Direction | Description |
+|---|---|---|
+| vdda | supply | Analog supply, 1.14 to 1.26 V |
+| vddd | supply | Slicer output inverters and logic, same range as vdda |
+| vss | ground | One ground, which taps the substrate |
+| pd | analog in | Photodiode anode. The cathode is on vdda. Light pushes current into pd |
+| ibias | analog in | 10 uA reference current, sunk from the chip's trimmed reference |
+| vg_code[3:0] | static in | Gate code of the feedback NMOS. Use code 4 at every corner |
+| clk | in | 100 MHz calibration clock |
+| rst_n | in | Active-low reset. Starts calibration when it rises |
+| dout | out | Received bit, high while the photocurrent exceeds the threshold |
+| cal_done | out | Calibration finished with a clean check |
+| cal_err | out | Offset out of range, or light seen during calibration |
+
+## Calibration
+
+After rst_n rises, rx_cal tries each bit of the DAC code from the MSB down, four clock cycles a bit. It keeps a bit while the slicer output stays high with no light, because the threshold is then still below the dark level. The result leaves the threshold between -1 and 0 uA. The logic then adds ten codes and the half-unit source, which places the threshold between 9.5 and 10.5 uA above the dark level, and samples the slicer for 16 cycles. A high sample means that light was present, and cal_err is set. A search that ends at code 0 or above 53 saturates and also sets cal_err. The whole sequence takes 44 cycles (440 ns at 100 MHz).
+
+You must hold rst_n low for at least 1 us after both supplies are valid, so that the bias nodes of the DAC settle well within 1 mV before the search starts. The threshold bench runs exactly this sequence. The light must be off during calibration. Light that lifts the search result by more than 9.5 codes is not detected by the check (see the design review, case L1).
+
+The bench's reference current is ideal. On silicon the reference's trim tolerance moves the threshold by ten steps times that tolerance.
+
+## Documents
+
+- `doc/design_review.rst`: the failing cases found in the plan, their fixes and the benches that cover them.
+- `doc/failures.rst`: design failures met while building the receiver, and the first-cut report.
+- `signoff/photon.toml`: the blocks, the benches and the planted faults. `signoff/photon.limits.toml` holds the specification's limits and is a locked copy.
+
+## Layout of the repository
+
+| Folder | Contents |
+|---|---|
+| cells/ | One SPICE subcircuit a block: tia, slicer, rx_core, cal_dac, bias, gate_bias and the top rx_analog |
+| rtl/ | rx_cal and its co-simulation wrapper |
+| tb/ | Self-checking testbench of rx_cal |
+| benches/ | ngspice decks, the photodiode bench model and the loop bench script |
+| photon/ | Stimulus writer, PRBS generator and error counter |
+| tests/ | Python tests, the records they read (tests/cases/) and the planted faults (tests/faults/) |
