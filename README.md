@@ -29,20 +29,20 @@ Every figure below is from the schematic with estimated wire loads, at the corne
 
 | Row | Limit | Figure | Worst at | Bench |
 |---|---|---|---|---|
-| PRBS7 errors at 1.25 Gb/s, 20 uA p-p, after calibration | 0 | RESULT_LINK20 | every corner | link20 |
-| PRBS7 errors at 1.25 Gb/s, 200 uA p-p | 0 | RESULT_LINK200 | every corner | link200 |
-| Transimpedance at 10 MHz | at least 2.0 kohm | RESULT_ZT | ff_hot | ac |
-| -3 dB bandwidth | at least 900 MHz | RESULT_BW | ss_cold | ac |
-| Input-referred noise to 1 GHz | at most 0.6 uA rms | RESULT_NOISE | RESULT_NOISE_CORNER | noise |
-| TIA loop phase margin | at least 55 deg | RESULT_PM | ss_cold | loop |
-| Replica loop phase margin | at least 55 deg | RESULT_RPM | ss_cold | loop |
-| Start-up settling after a 1 us supply ramp | at most 1000 ns | RESULT_STARTUP | RESULT_STARTUP_CORNER | startup |
-| Threshold error after calibration, 20 mismatch samples | at most 1.5 uA | RESULT_THRESHOLD | RESULT_THRESHOLD_CORNER | threshold |
-| Offset before calibration, 20 mismatch samples (reported) | none | RESULT_OFFSET | | threshold |
-| Power while receiving, both supplies | at most 8 mW at tt | RESULT_POWER | tt | link20 |
-| PRBS7 errors at 1.6 Gb/s, 20 uA p-p (stretch) | 0 | RESULT_LINK1G6 | every corner | link1g6 |
-| Calibration logic testbench failures | 0 | RESULT_SAR | | sar |
-| Outputs unknown after reset in Icarus | 0 | RESULT_RESET | | sar |
+| PRBS7 errors at 1.25 Gb/s, 20 uA p-p, after calibration | 0 | 0 (eye 0.94 UI or more) | every corner | link20 |
+| PRBS7 errors at 1.25 Gb/s, 200 uA p-p | 0 | 0 (eye 0.50 UI or more) | every corner | link200 |
+| Transimpedance at 10 MHz | at least 2.0 kohm | 2.52 kohm | ff_hot | ac |
+| -3 dB bandwidth | at least 900 MHz | 1492 MHz | ss_cold | ac |
+| Input-referred noise to 1 GHz | at most 0.6 uA rms | 0.226 uA rms | ff_hot | noise |
+| TIA loop phase margin | at least 55 deg | 67.2 deg | ss_cold | loop |
+| Replica loop phase margin | at least 55 deg | 72.0 deg | ss_cold | loop |
+| Start-up settling after a 1 us supply ramp | at most 1000 ns | 211 ns | ff_hot | startup |
+| Threshold error after calibration, 20 mismatch samples at each corner | at most 1.5 uA | 0.81 uA (60 samples) | ff_hot | threshold |
+| Offset before calibration, 20 mismatch samples at each corner (reported) | none | -6.5 to 6.5 uA | | threshold |
+| Power while receiving, both supplies | at most 8 mW at tt | 1.11 mW | tt | link20 |
+| PRBS7 errors at 1.6 Gb/s, 20 uA p-p (stretch) | 0 | 0 | every corner | link1g6 |
+| Calibration logic testbench failures | 0 | 0 | | sar |
+| Outputs unknown after reset in Icarus | 0 | 0 | | sar |
 
 Open items are listed in `signoff/pending`, which CI prints after every run: the core layout and its extracted netlist, the Verilog-A model, the OpenROAD flow of the calibration logic, and the planted faults that belong to those parts.
 
