@@ -58,7 +58,7 @@ Build everything from source and run all that CI runs (the Python tests, then `s
 
     make test
 
-`.ci/run` installs what it needs and runs `make test`. A whole run took RESULT_CI_TIME on 8 cores. The longest bench is RESULT_LONGEST.
+`.ci/run` installs what it needs and runs `make test`. On a clean clone with 8 cores the whole run took 23 minutes (175 CPU minutes). The longest single run is one threshold mismatch sample, about 3 minutes (176 s). A link run takes about 2.3 minutes, and ac, noise, loop and startup take under 10 s each.
 
 ## Pins
 
