@@ -121,9 +121,6 @@ def count_errors(times, values, *, bit_s, start_s, threshold, order=7, lead=8, b
         centre = best_start + (best_length - 1) / 2
         delay = centre * bit_s / PHASES_PER_BIT
         eye_ui = best_length / PHASES_PER_BIT
-        # Clip windows that touch the sweep's ends: their true width is unknown
-        if best_start == 0 or best_start + best_length - 1 == steps:
-            eye_ui = min(eye_ui, 1.0)
         return Result(errors=0, bits=bits, eye_ui=eye_ui, delay_ns=delay * 1e9)
 
     fewest = min(errors)
