@@ -135,10 +135,12 @@ Cases from the second reading
        row allows 1000 ns and nothing set a minimum reset time. A pb node 9 mV
        short would leave the threshold up to 2.2 uA high.
      - serious
-     - rst_n must stay low for at least 0.5 us after both supplies are valid.
-       The threshold bench ramps both supplies, holds reset for exactly that
-       time and then calibrates, so every threshold sample includes the
-       start-up. startup prints pb_settle_1mv_ns and nb_settle_1mv_ns.
+     - rst_n must stay low for at least 1 us after both supplies are valid.
+       pb and nb settle within 1 mV 384 to 441 ns after 95% of the supply
+       (startup, every corner), so 1 us leaves them well inside 1 mV. The
+       threshold bench ramps both supplies, holds reset for exactly that time
+       and then calibrates, so every threshold sample includes the start-up.
+       startup prints pb_settle_1mv_ns and nb_settle_1mv_ns.
      - threshold (row threshold_error), startup.
    * - S3
      - Integrating the noise at the first pair's output and dividing by one
