@@ -21,7 +21,11 @@ bclk clk_src 0 v = time < 2.502u ? v(clock_free) : 0
 rclk clk_src clk 200
 
 * photocurrent ramps up to 20 uA and back, 200 ns each way
-iphoto vdda pd pwl(0 0 2.55u 0 2.75u 20u 2.95u 0)
+.param ramp_start = 2.55u
+.param ramp_time = 200n
+.csparam ramp_start = {ramp_start}
+.csparam ramp_time = {ramp_time}
+iphoto vdda pd pwl(0 0 {ramp_start} 0 {ramp_start + ramp_time} 20u {ramp_start + 2*ramp_time} 0)
 
 .control
 set num_threads=1
@@ -41,10 +45,12 @@ meas tran cal_err find err_value at=2.54u
 
 * switching currents on the way up and down; their midpoint cancels the slicer's delay
 let decision = v(cmp) - 0.5*v(vddd_pin)
-meas tran switch_up when decision=0 rise=1 td=2.55u
-meas tran switch_down when decision=0 fall=1 td=2.75u
-let current_up_ua = 20*(switch_up - 2.55u)/200n
-let current_down_ua = 20*(2.95u - switch_down)/200n
+let ramp_top = ramp_start + ramp_time
+let ramp_end = ramp_start + 2*ramp_time
+meas tran switch_up when decision=0 rise=1 td=$&ramp_start
+meas tran switch_down when decision=0 fall=1 td=$&ramp_top
+let current_up_ua = 20*(switch_up - ramp_start)/ramp_time
+let current_down_ua = 20*(ramp_end - switch_down)/ramp_time
 let threshold_ua = (current_up_ua + current_down_ua)/2
 let error_ua = abs(threshold_ua - 10)
 let hysteresis_ua = current_up_ua - current_down_ua
