@@ -3,6 +3,7 @@
 .include cells/bias.spice
 .include cells/cal_dac.spice
 .csparam vhigh={vddd}
+.csparam vsupply={vdd}
 
 * Supplies, split so the DAC current can be read alone
 Vbias vdda_bias 0 {vdd}
@@ -43,7 +44,8 @@ option method=gear reltol=1e-4
 * Step through every code with half low, then high
 echo "stepping 128 codes"
 let iout = vector(128)
-let supply = vector(2)
+let supply = vector(3)
+let edge = vector(4)
 let k = 0
 while k < 128
   let code = k % 64
@@ -66,6 +68,7 @@ while k < 128
   if k = 106
     let supply[0] = -i(vdac)
     let supply[1] = -i(vbias)
+    let supply[2] = 10u + (vsupply - v(ibias)) / 10meg
   end
   let k = k + 1
 end
@@ -115,6 +118,45 @@ let idac_ua = supply[0] * 1e6
 let ibias_ua = supply[1] * 1e6
 print lsb_ua gain_error_pct zero_ua zero_half_ua half_lsb inl_lsb dnl_lsb
 print unit_ua unit_error_pct msb_step_ua ten_step_ua idac_ua ibias_ua
+
+* Compare the ten-step add with the ideal 10.5 uA and the step with the reference
+* Rref adds about 0.06 uA to the reference, so the figure against the ideal carries +0.6% of it.
+let unit_gain_error_pct = 100 * (ten_step_ua / 10.5 - 1)
+let reference_ua = supply[2] * 1e6
+let mirror_error_pct = 100 * (lsb / (supply[2] / 10) - 1)
+print unit_gain_error_pct reference_ua mirror_error_pct
+
+* Repeat the full-scale slope at the edges of the out window
+echo "gain at the window edges"
+alter vc0 dc = 0
+alter vc1 dc = 0
+alter vc2 dc = 0
+alter vc3 dc = 0
+alter vc4 dc = 0
+alter vc5 dc = 0
+alter vh dc = 0
+alter vout dc = 0.55
+op
+let edge[0] = i(vout)
+alter vout dc = 0.7
+op
+let edge[1] = i(vout)
+alter vc0 dc = vhigh
+alter vc1 dc = vhigh
+alter vc2 dc = vhigh
+alter vc3 dc = vhigh
+alter vc4 dc = vhigh
+alter vc5 dc = vhigh
+alter vout dc = 0.55
+op
+let edge[2] = i(vout)
+alter vout dc = 0.7
+op
+let edge[3] = i(vout)
+alter vout dc = 0.6
+let gain_error_low_pct = 100 * ((edge[2] - edge[0]) / 63 / 1u - 1)
+let gain_error_high_pct = 100 * ((edge[3] - edge[1]) / 63 / 1u - 1)
+print gain_error_low_pct gain_error_high_pct
 
 * Output capacitance at code 42 with half set
 echo "output capacitance"
