@@ -10,9 +10,9 @@ XR2 vdda n1p vss rppd w=1u l=15.2u b=0                                          
 XR3 t1 vss vss rppd w=1u l=15.2u b=0                                                                     ; 4 kohm, about 0.17 V and 42 uA at tt and 0.58 V
 
 * second pair, unit tails
-XM3 n2m n1p t2 vss sg13_lv_nmos w=8u l=0.15u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u                   ; short and wide for gain near 3 at 40 uA a side
+XM3 n2m n1p t2 vss sg13_lv_nmos w=8u l=0.15u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u                   ; short and wide for gain near 3 at 80 uA a side (16 tail units)
 XM4 n2p n1m t2 vss sg13_lv_nmos w=8u l=0.15u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u                   ; matches XM3
-XR4 vdda n2m vss rppd w=1u l=15.2u b=0                                                                   ; 4 kohm drops 0.32 V, so the converter tail keeps 0.2 V at ss_cold
+XR4 vdda n2m vss rppd w=1u l=15.2u b=0                                                                   ; 4 kohm drops 0.32 V at 80 uA; the converter tail t3 sits at 0.13 V at ss_cold and 0.40 V at ff_hot
 XR5 vdda n2p vss rppd w=1u l=15.2u b=0                                                                   ; matches XR4
 XT1 t2 ntail vss vss sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u                     ; unit tail, 10 uA
 XT2 t2 ntail vss vss sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u                     ; unit tail, 10 uA
