@@ -1,14 +1,17 @@
 # ravel-photon build and checks
 
 PYTHON ?= python3
+PYTHON_EXE ?= python3
 STIM := build/stim
 RTL := build/rtl
 CONFIG := signoff/photon.toml
+CONFIGS := signoff/rx_core.toml signoff/photon.toml
+GDS := build/gds/rx_core.gds
 PHOTON := photon/stimulus.py photon/prbs.py photon/error_counter.py
 
-.PHONY: all deps rtl stimulus sim test blocks sar-bench cases clean
+.PHONY: all deps rtl stimulus layout picture sim test blocks crossings sar-bench cases clean
 
-all: rtl stimulus
+all: rtl stimulus layout
 
 # co-simulation image of the calibration logic
 rtl: $(RTL)/rx_cal_cosim.vvp
@@ -29,6 +32,22 @@ $(STIM)/link200.inc: $(PHOTON)
 $(STIM)/link1g6.inc: $(PHOTON)
 	$(PYTHON) -m photon.stimulus $@ --rate-gbps 1.6 --amplitude-ua 20 --start-ns 540
 
+# receiver core layout and its extracted netlist with parallel fingers merged
+layout: $(GDS) build/extracted/rx_core_merged.spice
+
+$(GDS): layout/rx_core.py
+	@mkdir -p $(dir $@)
+	$(PYTHON_EXE) layout/rx_core.py $@
+
+build/extracted/rx_core_merged.spice: $(GDS) layout/merge_fingers.py cells/rx_core.spice cells/tia.spice cells/slicer.spice
+	signoff extract signoff/rx_core.toml rx_core --out build/extract-log --to build/extracted
+	$(PYTHON) layout/merge_fingers.py build/extracted/rx_core.spice $@
+	$(PYTHON) layout/net_caps.py build/extracted/rx_core.spice
+
+# committed layout picture, made from the drawn core
+picture: $(GDS)
+	$(PYTHON_EXE) layout/picture.py $(GDS) doc/images/rx_core_layout.png
+
 # the receiver at typical
 sim: all
 	signoff sim $(CONFIG) link20 --corner tt
@@ -40,8 +59,13 @@ deps:
 # everything that CI runs
 test: deps all
 	$(PYTHON) -m pytest -q tests
-	signoff run $(CONFIG); status=$$?; \
-	echo "Pending items (signoff/pending):"; cat signoff/pending; exit $$status
+	@rm -f build/*.cpu; status=0; \
+	for config in $(CONFIGS); do \
+	  /usr/bin/time -f "%U %S" -o build/$$(basename $$config .toml).cpu signoff run $$config || status=1; \
+	done; \
+	echo "Pending items (signoff/pending):"; cat signoff/pending; \
+	cat build/*.cpu | awk '/^[0-9.]+ [0-9.]+$$/ {cpu += $$1 + $$2} END {printf "signoff run: %.1f CPU minutes\n", cpu / 60}'; \
+	exit $$status
 
 # block testbenches at one corner, for example: make blocks CORNER=ss_cold
 CORNER ?= tt
@@ -50,6 +74,29 @@ BLOCK_BENCHES := tia_ac tia_overload slicer_dc slicer_stages slicer_prbs slicer_
 
 blocks:
 	signoff sim benches/blocks/blocks.toml $(BLOCK_BENCHES) --corner $(CORNER) -j 4 --out build/blocks/$(CORNER)
+
+# shortest bench of each block at the crossing corners, outside CI
+CROSSINGS_CONFIG := benches/crossings/crossings.toml
+CROSSINGS := ss_1v14_85c ff_1v14_85c ff_1v26_0c sf_1v14_0c sf_1v14_85c fs_1v14_0c fs_1v14_85c \
+	ss_1v14_0c_bcs ff_1v26_85c_wcs
+CROSSINGS_BENCHES := tia_ac slicer_dc slicer_stages dac_dc dac_startup ac noise loop startup
+CROSSINGS_SCHEMATIC := slicer_levels
+CROSSINGS_JOBS ?= 3
+
+# One run a corner gives each corner its own row status. A failed run still
+# goes on to the table, which shows it as a failure. The receiver benches run
+# on the extracted core; slicer_levels probes the slicer's inner nodes by name,
+# so it runs on the schematic.
+crossings: layout
+	@for corner in $(CROSSINGS); do \
+		echo "crossing $$corner"; \
+		rm -rf build/crossings/$$corner build/crossings/$$corner-schematic; \
+		signoff sim $(CROSSINGS_CONFIG) $(CROSSINGS_BENCHES) --corner $$corner -j $(CROSSINGS_JOBS) \
+			--out build/crossings/$$corner || true; \
+		signoff sim $(CROSSINGS_CONFIG) $(CROSSINGS_SCHEMATIC) --corner $$corner --schematic \
+			--out build/crossings/$$corner-schematic || true; \
+	done
+	$(PYTHON) benches/crossings/table.py $(CROSSINGS_CONFIG) build/crossings doc/crossings.rst
 
 # calibration logic testbench, run by signoff in its own folder
 sar-bench:

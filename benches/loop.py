@@ -74,7 +74,11 @@ def model_of(rest):
 
 
 def feedback_inverters(body):
-    """(input, output) of every inverter whose output is joined back to its input."""
+    """(input, output) of every inverter whose output is joined back to its input.
+
+    Extraction may name either side of a finger its drain, so a PMOS and an NMOS
+    form an inverter where they share the gate and one of their channel nodes.
+    """
     devices = [element(line) for line in body if line.split()[0][0].upper() in "XMN"]
     transistors = [(model_of(rest), nodes) for _, nodes, rest in devices if len(nodes) == 4]
     found = []
@@ -82,20 +86,25 @@ def feedback_inverters(body):
         if "pmos" not in model_p:
             continue
         for model_n, nodes_n in transistors:
-            if "nmos" not in model_n or nodes_n[0] != nodes_p[0] or nodes_n[1] != nodes_p[1]:
+            if "nmos" not in model_n or nodes_n[1] != nodes_p[1]:
                 continue
-            node_out, node_in = nodes_p[0], nodes_p[1]
-            if node_out != node_in and (node_in, node_out) not in found and feedback_elements(body, node_in, node_out):
-                found.append((node_in, node_out))
+            node_in = nodes_p[1]
+            for node_out in sorted({nodes_p[0], nodes_p[2]} & {nodes_n[0], nodes_n[2]}):
+                if node_out != node_in and (node_in, node_out) not in found \
+                        and feedback_elements(body, node_in, node_out):
+                    found.append((node_in, node_out))
     return found
 
 
 def feedback_elements(body, node_in, node_out):
-    """Elements other than the inverter's own devices that join output and input."""
+    """Elements other than the inverter's own devices that join output and input.
+
+    An inverter device has its gate on the input and its drain or source on the output.
+    """
     names = []
     for line in body:
         name, nodes, rest = element(line)
-        own = len(nodes) == 4 and nodes[0] == node_out and nodes[1] == node_in
+        own = len(nodes) == 4 and nodes[1] == node_in and node_out in (nodes[0], nodes[2])
         if node_in in nodes and node_out in nodes and not own:
             names.append(name)
     return names

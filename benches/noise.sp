@@ -15,9 +15,11 @@ iphoto vdda pd dc 0 ac 1
 .control
 set num_threads=1
 
+* The pair's outputs are probed by their names in the extracted core, which is flat
+
 * Find the photocurrent that balances the first pair
 dc iphoto 0 25u 0.05u
-let pair_out = v(xrx.xcore.xslicer.n1p) - v(xrx.xcore.xslicer.n1m)
+let pair_out = v(xrx.xcore.xslicer_n1p) - v(xrx.xcore.xslicer_n1m)
 meas dc balance_a when pair_out=0 cross=1
 let balance_ua = 1e6*balance_a
 echo "balance_ua = $&balance_ua"
@@ -28,12 +30,12 @@ echo "pair_offset_mv = $&pair_offset_mv"
 set pair_offset = "$&pair_offset_mv"
 
 * Noise at the first pair's output
-noise v(xrx.xcore.xslicer.n1p, xrx.xcore.xslicer.n1m) iphoto dec 40 1meg 1g
+noise v(xrx.xcore.xslicer_n1p, xrx.xcore.xslicer_n1m) iphoto dec 40 1meg 1g
 
 * Gains of the pair and of the whole front end at each frequency
 ac dec 40 1meg 1g
 let slicer_input = v(xrx.xcore.rep_out) - v(xrx.xcore.tia_out)
-let pair_gain = abs((v(xrx.xcore.xslicer.n1p) - v(xrx.xcore.xslicer.n1m))/slicer_input)
+let pair_gain = abs((v(xrx.xcore.xslicer_n1p) - v(xrx.xcore.xslicer_n1m))/slicer_input)
 let transimpedance = mag(slicer_input)
 meas ac zt_low find transimpedance at=10meg
 

@@ -1,7 +1,7 @@
 * Receiver analog top
 
-* Wire load estimates on the nets between blocks. The core's own nets carry
-* theirs inside rx_core until it is extracted.
+* Wire load estimates on the nets between blocks. The core's own wiring comes
+* from its extracted layout.
 .param wire_pd = 10f
 .param wire_rep_in = 10f
 .param wire_bias = 20f

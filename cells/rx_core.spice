@@ -12,8 +12,4 @@ xdummy rep_in vdda cap_cmim w=7.02e-6 l=7.02e-6
 * slicer, high while tia_out is below rep_out
 xslicer rep_out tia_out out ntail vdda vddd vss slicer
 
-* Estimate the wiring of the two stage outputs until the core is extracted
-ctia_wire tia_out vss 15f
-crep_wire rep_out vss 15f
-
 .ends rx_core

@@ -43,6 +43,24 @@ X9 out tia_out vss vss sg13_lv_nmos w=1u l=0.13u
 .ends rx_core
 """
 
+# Extraction order: fingers with drain and source either way round, Mf's drain on out
+EXTRACTED = """\
+.subckt rx_core pd rep_in vg out ntail vdda vddd vss
+X0 vdda rep_in rep_out vdda sg13_lv_pmos w=1u l=0.13u
+X1 rep_out rep_in vdda vdda sg13_lv_pmos w=1u l=0.13u
+X2 vss rep_in rep_out vss sg13_lv_nmos w=1u l=0.13u
+X3 rep_out rep_in vss rppd w=2u l=26u b=0
+X4 vdda pd tia_out vdda sg13_lv_pmos w=1u l=0.13u
+X5 vss pd tia_out vss sg13_lv_nmos w=1u l=0.13u
+X6 tia_out pd vss vss sg13_lv_nmos w=1u l=0.13u
+X7 pd tia_out vss rppd w=2u l=26u b=0
+X8 tia_out vg pd vss sg13_lv_nmos w=1.5u l=0.13u
+C1 pd tia_out 0.2f
+X9 vddd tia_out out vddd sg13_lv_pmos w=2u l=0.13u
+X10 vss tia_out out vss sg13_lv_nmos w=1u l=0.13u
+.ends rx_core
+"""
+
 
 def subckts_from(tmp_path, text):
     path = tmp_path / "netlist.spice"
@@ -80,6 +98,22 @@ def test_flat_core_breaks_only_the_stage_on_its_input(tmp_path):
     assert "X3 rep_out rep_in vss rppd w=2u l=26u b=0" in body
     assert "X7 pd vg loop_fb vss sg13_lv_nmos w=3u l=0.13u" in body
     assert "X9 out tia_out vss vss sg13_lv_nmos w=1u l=0.13u" in body
+
+
+def test_extracted_fingers_either_way_round_stay_in_the_inverter(tmp_path):
+    cells, prefix, output, moved = loop.break_stage(subckts_from(tmp_path, EXTRACTED), "pd")
+    assert (prefix, output) == ("xrx.xcore", "xrx.xcore.tia_out")
+    assert moved == ["C1", "X7", "X8"]
+    body = cells["rx_core"]["body"]
+    assert "X4 vdda pd tia_out vdda sg13_lv_pmos w=1u l=0.13u" in body
+    assert "X6 tia_out pd vss vss sg13_lv_nmos w=1u l=0.13u" in body
+    assert "X8 loop_fb vg pd vss sg13_lv_nmos w=1.5u l=0.13u" in body
+
+
+def test_extracted_replica_is_found_by_its_input(tmp_path):
+    _, _, output, moved = loop.break_stage(subckts_from(tmp_path, EXTRACTED), "rep_in")
+    assert output == "xrx.xcore.rep_out"
+    assert moved == ["X3"]
 
 
 def test_slicer_inverters_are_not_feedback_stages(tmp_path):

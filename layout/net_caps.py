@@ -1,0 +1,60 @@
+#!/usr/bin/env python3
+# Extracted wiring capacitance of the receiver core's signal nets
+
+"""Sums the wiring capacitors that the extraction wrote on each named net of the
+core: all of them, the part to vss and the part to every other net. Device
+capacitances (junctions, gate overlap, the MIM dummy) are in the models, not
+here. A net that has no wiring capacitor, or a capacitor line that cannot be
+read, is an error.
+"""
+
+import re
+import sys
+
+NETS = ("tia_out", "rep_out", "pd", "rep_in")
+SCALE = {"": 1.0, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
+
+
+def farads(text):
+    match = re.fullmatch(r"([-+0-9.eE]+)([fpnum]?)", text)
+    if not match:
+        raise ValueError(f"not a capacitance: {text}")
+    return float(match.group(1)) * SCALE[match.group(2)]
+
+
+def wiring(path):
+    """Total and to-vss capacitance of each net of NETS, in fF."""
+    total = {net: 0.0 for net in NETS}
+    to_vss = {net: 0.0 for net in NETS}
+    found = {net: 0 for net in NETS}
+    with open(path, encoding="utf-8") as handle:
+        for line in handle:
+            words = line.split()
+            if not words or not words[0].upper().startswith("C"):
+                continue
+            if len(words) != 4:
+                sys.exit(f"net_caps: cannot read {line.strip()!r} in {path}")
+            a, b, value = words[1], words[2], farads(words[3]) * 1e15
+            for net, other in ((a, b), (b, a)):
+                if net in total:
+                    total[net] += value
+                    found[net] += 1
+                    if other == "vss":
+                        to_vss[net] += value
+    missing = [net for net in NETS if not found[net]]
+    if missing:
+        sys.exit(f"net_caps: no wiring capacitor on {', '.join(missing)} in {path}")
+    return total, to_vss
+
+
+def main():
+    if len(sys.argv) != 2:
+        sys.exit("usage: net_caps.py EXTRACTED_SPICE")
+    total, to_vss = wiring(sys.argv[1])
+    print(f"wiring capacitance of {sys.argv[1]} (fF): net, total, to vss, to other nets")
+    for net in NETS:
+        print(f"  {net:8s} {total[net]:6.1f} {to_vss[net]:6.1f} {total[net] - to_vss[net]:6.1f}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,653 @@
+#!/usr/bin/env python3
+# Receiver core layout
+
+import os
+import sys
+
+KLAYOUT_TECH = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.tech", "klayout")
+sys.path += [os.path.join(KLAYOUT_TECH, "python"),
+             os.path.join(KLAYOUT_TECH, "python", "pycell4klayout-api", "source", "python")]
+
+import klayout.db as db  # noqa: E402
+import sg13g2_pycell_lib  # noqa: E402,F401
+
+LAYERS = {
+    "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "nSD": (7, 0), "Metal1": (8, 0),
+    "Metal2": (10, 0), "pSD": (14, 0), "Via1": (19, 0), "Via2": (29, 0), "Metal3": (30, 0),
+    "NWell": (31, 0), "Via3": (49, 0), "Metal4": (50, 0), "Via4": (66, 0), "Metal5": (67, 0),
+    "TopVia1": (125, 0), "TopMetal1": (126, 0), "EXTBlock": (111, 0),
+}
+METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1"]
+VIAS = ["Via1", "Via2", "Via3", "Via4", "TopVia1"]
+
+layout = db.Layout()
+layout.dbu = 0.001
+layout.technology_name = "sg13g2"
+top = layout.create_cell("rx_core")
+
+
+def units(value):
+    """Database units of a length in um, on the 5 nm grid."""
+    return int(round(value * 200)) * 5
+
+
+def layer(name, purpose=None):
+    number, datatype = LAYERS[name]
+    if purpose == "pin":
+        datatype = 2
+    elif purpose == "label":
+        datatype = 25
+    return layout.layer(number, datatype)
+
+
+def box(name, x1, y1, x2, y2):
+    top.shapes(layer(name)).insert(db.Box(units(min(x1, x2)), units(min(y1, y2)),
+                                          units(max(x1, x2)), units(max(y1, y2))))
+
+
+# Via cuts with their metal pads, grown to the minimum metal areas
+def via(level, x, y, columns=1, rows=1):
+    """Via array from Metal(level) to Metal(level + 1), centred on x, y."""
+    size, space = 0.19, 0.22
+    if columns * rows > 3:
+        space = 0.29
+    pitch = size + space
+    width = columns * size + (columns - 1) * space
+    height = rows * size + (rows - 1) * space
+    x0, y0 = x - width / 2, y - height / 2
+    for column in range(columns):
+        for row in range(rows):
+            cx, cy = x0 + column * pitch, y0 + row * pitch
+            box(VIAS[level - 1], cx, cy, cx + size, cy + size)
+    for metal in (METALS[level - 1], METALS[level]):
+        grow = 0.06 if metal == "Metal1" else 0.105
+        pad_x = max(width / 2 + 0.05, width / 2 + grow if columns * rows == 1 else 0)
+        pad_y = max(height / 2 + 0.05, height / 2 + grow if columns * rows == 1 else 0)
+        box(metal, x - pad_x, y - pad_y, x + pad_x, y + pad_y)
+
+
+def stack(low, high, x, y, columns=1, rows=1):
+    for level in range(low, high):
+        via(level, x, y, columns, rows)
+
+
+def wire(name, x1, y1, x2, y2, width):
+    """Straight wire of the given width between two points on one axis."""
+    half = width / 2
+    if x1 == x2:
+        box(name, x1 - half, min(y1, y2) - half, x1 + half, max(y1, y2) + half)
+    else:
+        box(name, min(x1, x2) - half, y1 - half, max(x1, x2) + half, y1 + half)
+
+
+def label(name, text, x, y, width=0.3):
+    """Port label on a metal, with its pin shape."""
+    half = width / 2
+    top.shapes(layer(name, "pin")).insert(db.Box(units(x - half), units(y - half), units(x + half), units(y + half)))
+    top.shapes(layer(name, "label")).insert(db.Text(text, db.Trans(units(x), units(y))))
+
+
+def pcell(name, params, x, y, rotation=0, mirror=False):
+    cell = layout.create_cell(name, "SG13_dev", params)
+    trans = db.Trans(rotation, mirror, units(x), units(y))
+    top.insert(db.CellInstArray(cell.cell_index(), trans))
+    return cell, trans
+
+
+def shapes_of(cell, trans, name):
+    """Merged boxes of one layer of a placed cell, in um, sorted left to right."""
+    region = db.Region(cell.begin_shapes_rec(layer(name))).merged().transformed(trans)
+    boxes = [polygon.bbox() for polygon in region.each()]
+    return sorted(([b.left * 0.001, b.bottom * 0.001, b.right * 0.001, b.top * 0.001] for b in boxes),
+                  key=lambda b: (b[0], b[1]))
+
+
+class Mos:
+    """A kit transistor with its gate strap below and its drain bus and source rail above.
+
+    Even contact strips are sources and odd strips drains, as the PCell draws them.
+    The gate strap is a poly bar under the fingers with a Metal1 bar on its contacts.
+    Drains rise to a Metal2 bus, sources to a Metal1 rail above it.
+    """
+
+    def __init__(self, kind, w, l, ng, x, y, dummy=False):
+        self.cell, self.trans = pcell(kind, {"w": f"{w}u", "l": f"{l}u", "ng": str(ng)}, x, y)
+        self.finger = w / ng
+        self.strips = [b for b in shapes_of(self.cell, self.trans, "Metal1")]
+        self.gates = shapes_of(self.cell, self.trans, "GatPoly")
+        self.x, self.y = x, y
+        self.left, self.right = self.strips[0][0], self.strips[-1][2]
+        active_top = y + self.finger
+
+        # gate strap
+        g1, g2 = self.gates[0][0], self.gates[-1][2]
+        gate_bottom = y - 0.18
+        count = max(1, int((g2 - g1 - 0.30) // 0.34) + 1)
+        span = count * 0.16 + (count - 1) * 0.18
+        cx0 = (g1 + g2) / 2 - span / 2
+        bar = (min(g1, cx0 - 0.07), max(g2, cx0 + span + 0.07))
+        box("GatPoly", bar[0], gate_bottom - 0.42, bar[1], gate_bottom)
+        for index in range(count):
+            cx = cx0 + index * 0.34
+            box("Cont", cx, gate_bottom - 0.29, cx + 0.16, gate_bottom - 0.13)
+        self.gate_y = gate_bottom - 0.21
+        middle = (bar[0] + bar[1]) / 2
+        self.gate_x = (min(cx0 - 0.05, middle - 0.2), max(cx0 + span + 0.05, middle + 0.2))
+        box("Metal1", self.gate_x[0], gate_bottom - 0.34, self.gate_x[1], gate_bottom - 0.08)
+
+        # drain bus and source rail
+        self.drain_y = active_top + 0.345
+        self.source_y = active_top + 0.86
+        drains = self.strips[1::2]
+        sources = self.strips if dummy else self.strips[0::2]
+        if not dummy:
+            for strip in drains:
+                box("Metal1", strip[0], active_top - 0.1, strip[2], self.drain_y)
+                via(1, (strip[0] + strip[2]) / 2, self.drain_y)
+            self.drain_x = ((drains[0][0] + drains[0][2]) / 2 - 0.2, (drains[-1][0] + drains[-1][2]) / 2 + 0.2)
+            if self.drain_x[1] - self.drain_x[0] < 0.5:
+                middle = sum(self.drain_x) / 2
+                self.drain_x = (middle - 0.25, middle + 0.25)
+            box("Metal2", self.drain_x[0], self.drain_y - 0.2, self.drain_x[1], self.drain_y + 0.2)
+        for strip in sources:
+            box("Metal1", strip[0], active_top - 0.1, strip[2], self.source_y)
+        self.source_x = (self.strips[0][0], self.strips[-1][2])
+        box("Metal1", self.source_x[0], self.source_y - 0.14, self.source_x[1], self.source_y + 0.14)
+
+        # Tie a dummy's gate to its rail through its first strip
+        if dummy:
+            first = self.strips[0]
+            box("Metal1", first[0], self.gate_y, first[2], y + 0.1)
+            box("Metal1", min(first[0], self.gate_x[0]), gate_bottom - 0.34, self.gate_x[1], gate_bottom - 0.08)
+        self.top = self.source_y + 0.14
+        self.bottom = gate_bottom - 0.42
+
+
+def contacts(x1, y1, x2, y2):
+    """Contact array inside a box, 0.07 um in from its edges."""
+    pitch = 0.36
+    columns = max(1, int((x2 - x1 - 0.14 - 0.16) // pitch) + 1)
+    rows = max(1, int((y2 - y1 - 0.14 - 0.16) // pitch) + 1)
+    x0 = (x1 + x2) / 2 - ((columns - 1) * pitch + 0.16) / 2
+    y0 = (y1 + y2) / 2 - ((rows - 1) * pitch + 0.16) / 2
+    for column in range(columns):
+        for row in range(rows):
+            box("Cont", x0 + column * pitch, y0 + row * pitch, x0 + column * pitch + 0.16, y0 + row * pitch + 0.16)
+
+
+def substrate_tap(x1, y1, x2, y2):
+    """p+ tap to the substrate, with Metal1 over it."""
+    box("Activ", x1, y1, x2, y2)
+    box("pSD", x1 - 0.03, y1 - 0.03, x2 + 0.03, y2 + 0.03)
+    contacts(x1, y1, x2, y2)
+    box("Metal1", x1 + 0.02, y1 + 0.02, x2 - 0.02, y2 - 0.02)
+
+
+def well_tap(x1, y1, x2, y2):
+    """n+ tap to the n-well, with Metal1 over it. The well itself is drawn apart."""
+    box("Activ", x1, y1, x2, y2)
+    contacts(x1, y1, x2, y2)
+    box("Metal1", x1 + 0.02, y1 + 0.02, x2 - 0.02, y2 - 0.02)
+
+
+class Resistor:
+    """A kit rppd strip, upright or lying along x. Heads are the Metal1 pads at its ends."""
+
+    def __init__(self, w, l, x, y, horizontal=False):
+        """Places the strip with the lower left corner of its outline at x, y."""
+        self.cell = layout.create_cell("rppd", "SG13_dev", {"w": f"{w}u", "l": f"{l}u", "b": "0"})
+        turn = db.Trans(1 if horizontal else 0, False, 0, 0)
+        outline = self.cell.bbox().transformed(turn)
+        self.trans = db.Trans(1 if horizontal else 0, False, units(x) - outline.left, units(y) - outline.bottom)
+        top.insert(db.CellInstArray(self.cell.cell_index(), self.trans))
+        heads = shapes_of(self.cell, self.trans, "Metal1")
+        if not horizontal:
+            heads.sort(key=lambda b: b[1])
+        self.heads = [((b[0] + b[2]) / 2, (b[1] + b[3]) / 2) for b in heads]
+        self.head_boxes = heads
+        placed = self.cell.bbox().transformed(self.trans)
+        self.box = (placed.left * 0.001, placed.bottom * 0.001, placed.right * 0.001, placed.top * 0.001)
+
+
+# Stage rows: TIA columns at the ends, replica columns in the middle (A B B A)
+COLUMN_PITCH = 7.2
+COLUMNS = ["tia", "replica", "replica", "tia"]
+TRACKS = {"in_tia": 0.1, "in_replica": 0.8, "out_tia": 1.5, "out_replica": 2.2}
+P_ROW_Y = 3.2
+
+
+def draw_stages(x0):
+    """TIA and replica: inverters in two rows, Mf pair, and the Rf strips below."""
+    landings = {track: [] for track in TRACKS}
+    columns = [x0 + 1.92 + 3.21 + index * COLUMN_PITCH for index in range(4)]
+    nmos, pmos = [], []
+
+    # inverter rows with their end dummies
+    pmos.append(Mos("pmos", 2, 0.13, 2, columns[0] - 3.21 - 2.12, P_ROW_Y, dummy=True))
+    nmos.append(Mos("nmos", 2, 0.13, 2, columns[0] - 1.17 - 1.92, 0, dummy=True))
+    for centre in columns:
+        pmos.append(Mos("pmos", 12, 0.13, 12, centre - 3.21, P_ROW_Y))
+        nmos.append(Mos("nmos", 4, 0.13, 4, centre - 1.17, 0))
+    pmos.append(Mos("pmos", 2, 0.13, 2, columns[-1] + 3.21 + 0.8, P_ROW_Y, dummy=True))
+    nmos.append(Mos("nmos", 2, 0.13, 2, columns[-1] + 1.17 + 0.6, 0, dummy=True))
+
+    # supply rails across each row
+    box("Metal1", pmos[0].source_x[0], pmos[0].source_y - 0.14, pmos[-1].source_x[1], P_ROW_Y + 2.78)
+    box("Metal1", nmos[0].source_x[0], nmos[0].source_y - 0.14, nmos[-1].source_x[1], nmos[0].source_y + 0.14)
+    left, right = pmos[0].left - 0.1, pmos[-1].right + 0.1
+    box("NWell", left - 0.31, P_ROW_Y - 0.9, right + 0.31, P_ROW_Y + 3.1)
+    well_tap(left, P_ROW_Y + 2.2, right, P_ROW_Y + 2.7)
+    substrate_tap(left, -1.6, right, -1.1)
+    vss_top = (left, -1.6, right, -1.1)
+
+    # Tie the NMOS rail down to the substrate tap between the columns
+    for centre in columns[:-1]:
+        x = centre + COLUMN_PITCH / 2
+        via(1, x, nmos[0].source_y)
+        via(1, x, -1.35)
+        wire("Metal2", x, -1.35, x, nmos[0].source_y, 0.4)
+
+    # column gates and drains up to the tracks
+    for stage, centre, p_device, n_device in zip(COLUMNS, columns, pmos[1:-1], nmos[1:-1]):
+        x_in, x_out = centre - 0.5, centre + 0.5
+        stack(1, 3, x_in, n_device.gate_y)
+        stack(1, 3, x_in, p_device.gate_y)
+        wire("Metal3", x_in, n_device.gate_y, x_in, p_device.gate_y, 0.4)
+        via(3, x_in, TRACKS["in_" + stage])
+        landings["in_" + stage].append(x_in)
+        via(2, x_out, n_device.drain_y)
+        via(2, x_out, p_device.drain_y)
+        wire("Metal3", x_out, n_device.drain_y, x_out, p_device.drain_y, 0.4)
+        via(3, x_out, TRACKS["out_" + stage])
+        landings["out_" + stage].append(x_out)
+
+    # Mf pair beside the NMOS row, vg on their joined gates
+    feedback = {}
+    x = nmos[-1].right + 0.7
+    for stage in ("tia", "replica"):
+        device = Mos("nmos", 3, 0.13, 2, x, 0)
+        x_drain = device.x + 0.66
+        x_source = device.source_x[1] + 0.45
+        box("Metal1", device.source_x[0], device.source_y - 0.14, x_source + 0.2, device.source_y + 0.14)
+        via(2, x_drain, device.drain_y)
+        wire("Metal3", x_drain, device.drain_y, x_drain, TRACKS["in_" + stage], 0.4)
+        via(3, x_drain, TRACKS["in_" + stage])
+        landings["in_" + stage].append(x_drain)
+        stack(1, 3, x_source, device.source_y)
+        wire("Metal3", x_source, device.source_y, x_source, TRACKS["out_" + stage], 0.4)
+        via(3, x_source, TRACKS["out_" + stage])
+        landings["out_" + stage].append(x_source)
+        feedback[stage] = device
+        x = x_source + 0.9
+    gate_left, gate_right = feedback["tia"].gate_x[0], feedback["replica"].gate_x[1]
+    box("Metal1", gate_left, feedback["tia"].gate_y - 0.13, gate_right, feedback["tia"].gate_y + 0.13)
+    vg = ((feedback["tia"].right + feedback["replica"].left) / 2, feedback["tia"].gate_y)
+    stack(1, 3, *vg)
+
+    # Rf strips, TIA under replica, with a dummy strip on each outer side
+    strip_left = columns[0] - 3.2
+    strips = {}
+    for index, name in enumerate(["dummy_top", "replica", "tia", "dummy_bottom"]):
+        strips[name] = Resistor(2, 26, strip_left, -2.0 - 0.4 - 2.4 - index * 3.0, horizontal=True)
+    for stage, reach in (("tia", 0.6), ("replica", 1.3)):
+        (x_left, y_left), (x_right, y_right) = strips[stage].heads
+        for head, x, y, track in ((x_left, x_left - reach, y_left, "in_" + stage),
+                                  (x_right, x_right + reach, y_right, "out_" + stage)):
+            wire("Metal1", head, y, x, y, 0.3)
+            stack(1, 3, x, y)
+            wire("Metal3", x, y, x, TRACKS[track], 0.4)
+            via(3, x, TRACKS[track])
+            landings[track].append(x)
+    # Tie both ends of each dummy strip to the substrate taps
+    bottom = strips["dummy_bottom"].box[1] - 0.4
+    substrate_tap(left, bottom - 0.5, right, bottom)
+    vss_bottom = (left, bottom - 0.5, right, bottom)
+    for head in strips["dummy_top"].head_boxes:
+        box("Metal1", head[0], head[3] - 0.1, head[2], -1.35)
+    for head in strips["dummy_bottom"].head_boxes:
+        box("Metal1", head[0], bottom - 0.25, head[2], head[1] + 0.1)
+    return {"vss_top": vss_top, "vss_bottom": vss_bottom, "landings": landings, "columns": columns, "pmos": pmos, "nmos": nmos, "feedback": feedback, "strips": strips, "vg": vg}
+
+
+def draw_dummy_cap(x_right, y_track, vdda_point):
+    """Photodiode dummy on rep_in: a 75 fF MIM, top plate to the track, bottom plate to vdda."""
+    size = 7.02
+    x_cap, y_cap = x_right - 4.0 - size, y_track - size / 2
+    pcell("cmim", {"w": f"{size}u", "l": f"{size}u"}, x_cap, y_cap)
+
+    # Bring the top plate out on TopMetal1 to an island of Metal5 and down to the track
+    x_island = x_right - 1.2
+    box("TopMetal1", x_cap + size - 1.5, y_track - 0.82, x_island + 0.82, y_track + 0.82)
+    pcell("via_stack", {"b_layer": "Metal5", "t_layer": "TopMetal1", "vn_columns": 1, "vn_rows": 1,
+                        "vt1_columns": 1, "vt1_rows": 1}, x_island, y_track)
+    via(4, x_island, y_track)
+
+    # Join the bottom plate to the vdda rail through a Metal5 arm
+    x_vdda, y_vdda = vdda_point
+    box("Metal5", x_cap - 0.6, y_cap + size, x_cap + size + 0.6, y_vdda + 0.5)
+    box("Metal5", x_cap - 0.6, y_vdda - 0.5, x_vdda + 0.5, y_vdda + 0.5)
+    stack(1, 5, x_vdda, y_vdda, 2, 2)
+    return x_island
+
+
+
+def draw_slicer(x0, y0):
+    """Draws the slicer with its lower left corner at x0, y0 and returns its terminals.
+
+    A terminal is (metal, (x, y)) on the outline and a rail is (metal, (x1, y1, x2, y2)).
+    The outline itself is (x1, y1, x2, y2).
+    """
+    width, height = 26.4, 25.15
+
+    # Place the supply rails and the substrate tap
+    box("Metal1", x0, y0, x0 + width, y0 + 0.5)
+    substrate_tap(x0 + 0.3, y0 + 0.1, x0 + width - 0.3, y0 + 0.4)
+    box("Metal1", x0, y0 + height - 0.5, x0 + width, y0 + height)
+
+    # Place the bank as R3, dummy, R1, R2, dummy, R4, R5, dummy
+    bank_y = y0 + 7.9
+    strips = [Resistor(1, 15.2, x0 + 1.4 * index, bank_y) for index in range(8)]
+    tail_resistor, r1, r2, r4, r5 = strips[0], strips[2], strips[3], strips[5], strips[6]
+    dummies = [strips[1], strips[4], strips[7]]
+
+    # Fill pSD and EXTBlock across the bank, because the PCell narrows both at the heads
+    # and abutted strips would leave 40 nm notches there.
+    for name in ("pSD", "EXTBlock"):
+        box(name, x0 + 0.02, bank_y, x0 + 11.18, bank_y + 16.42)
+    bottom_y, top_y = r1.heads[0][1], r1.heads[1][1]
+
+    # Tie the loads and the bank dummies to vdda
+    for strip in [r1, r2, r4, r5] + dummies:
+        head = strip.head_boxes[1]
+        box("Metal1", head[0], head[3] - 0.1, head[2], y0 + height - 0.4)
+    for strip in dummies:
+        x = strip.heads[0][0]
+        via(1, x, bottom_y)
+        via(1, x, top_y)
+        wire("Metal2", x, bottom_y, x, top_y, 0.3)
+
+    # Tie the tail resistor's top end to vss down the left edge
+    strap_x = x0 + 0.45
+    via(1, strap_x, top_y)
+    via(1, strap_x, y0 + 0.25)
+    wire("Metal2", strap_x, y0 + 0.25, strap_x, top_y, 0.3)
+
+    # Place the first pair as dummy, A, B, B, A, dummy
+    row_y = y0 + 2.4
+    pair_x = r2.heads[0][0] - 3.28
+    row = [Mos("nmos", 4, 0.15, 1, pair_x + 1.04 * index, row_y, dummy=index in (0, 5)) for index in range(6)]
+    a1, b1, b2, a2 = row[1:5]
+    gate_y, drain_y, source_y = a1.gate_y, a1.drain_y, a1.source_y
+    box("Metal1", a1.source_x[0], source_y - 0.14, a2.source_x[1], source_y + 0.14)
+    for dummy in (row[0], row[5]):
+        first = dummy.strips[0]
+        box("Metal1", first[0], y0 + 0.4, first[2], gate_y)
+
+    # Place the second pair beside it
+    m3 = Mos("nmos", 8, 0.15, 2, x0 + 7.86, row_y)
+    m4 = Mos("nmos", 8, 0.15, 2, x0 + 9.43, row_y)
+    box("Metal1", m3.source_x[0], source_y - 0.14, x0 + 11.15, source_y + 0.14)
+
+    # Widen the rail's end under the t2 via, so that its pad leaves no notch at the last strip
+    box("Metal1", m4.source_x[1] - 0.16, source_y - 0.16, x0 + 11.15, source_y + 0.16)
+
+    # Route both inputs at equal length to their gates
+    upper_y, lower_y = y0 + 1.6, y0 + 0.9
+    gates_a = [sum(device.gate_x) / 2 for device in (a1, a2)]
+    gates_b = [sum(device.gate_x) / 2 for device in (b1, b2)]
+    for x in gates_a:
+        via(1, x, gate_y)
+        wire("Metal2", x, gate_y, x, upper_y, 0.4)
+        via(2, x, upper_y)
+    for x in gates_b:
+        via(1, x, gate_y)
+        wire("Metal2", x, gate_y, x, lower_y, 0.4)
+        via(2, x, lower_y)
+    length_b = gates_b[1] - x0 + 2 * (gate_y - lower_y)
+    end_a = x0 + length_b - 2 * (gate_y - upper_y)
+    wire("Metal3", x0 + 0.15, upper_y, end_a, upper_y, 0.3)
+    wire("Metal3", x0 + 0.15, lower_y, gates_b[1], lower_y, 0.3)
+
+    # Join the tail resistor to the first pair's sources
+    channel_y = row[0].top + 0.32
+    box("Metal1", a1.source_x[0], source_y, a1.source_x[0] + 0.3, channel_y + 0.13)
+    box("Metal1", tail_resistor.box[0] + 0.6, channel_y - 0.13, a1.source_x[0] + 0.3, channel_y + 0.13)
+    box("Metal1", tail_resistor.box[0] + 0.6, channel_y - 0.13, tail_resistor.box[0] + 0.9, bottom_y)
+
+    # Route n1m from the outer drains to R1 and the XM4 gate
+    drain_a1, drain_a2 = sum(a1.drain_x) / 2, sum(a2.drain_x) / 2
+    via(2, drain_a1, drain_y)
+    via(2, drain_a2, drain_y)
+    wire("Metal3", drain_a1, drain_y, drain_a2, drain_y, 0.3)
+    r1_x = r1.heads[0][0]
+    wire("Metal3", r1_x, drain_y, r1_x, bottom_y, 0.3)
+    stack(1, 3, r1_x, bottom_y)
+    gate_m4 = sum(m4.gate_x) / 2
+    cross_y = row_y + 1.5
+    wire("Metal3", drain_a2, drain_y, drain_a2, cross_y, 0.3)
+    wire("Metal3", drain_a2, cross_y, gate_m4, cross_y, 0.3)
+    wire("Metal3", gate_m4, cross_y, gate_m4, gate_y, 0.3)
+    stack(1, 3, gate_m4, gate_y)
+
+    # Route n1p from the inner drains to R2 and the XM3 gate
+    box("Metal2", b1.drain_x[0], drain_y - 0.2, b2.drain_x[1], drain_y + 0.2)
+    r2_x = r2.heads[0][0]
+    wire("Metal2", r2_x, drain_y, r2_x, bottom_y, 0.3)
+    via(1, r2_x, bottom_y)
+    gate_m3 = sum(m3.gate_x) / 2
+    cross_y = row_y + 2.6
+    wire("Metal2", r2_x, drain_y, r2_x, cross_y, 0.3)
+    wire("Metal2", r2_x, cross_y, gate_m3, cross_y, 0.3)
+    wire("Metal2", gate_m3, cross_y, gate_m3, gate_y, 0.3)
+    via(1, gate_m3, gate_y)
+
+    # Route n2m from XM3 to R4
+    drain_m3, drain_m4 = sum(m3.drain_x) / 2, sum(m4.drain_x) / 2
+    r4_x, r5_x = r4.heads[0][0], r5.heads[0][0]
+    box("Metal2", r4_x - 0.15, drain_y - 0.2, m3.drain_x[1], drain_y + 0.2)
+    wire("Metal2", r4_x, drain_y, r4_x, bottom_y, 0.3)
+    via(1, r4_x, bottom_y)
+
+    # Route n2p from XM4 to R5
+    via(2, drain_m4, drain_y)
+    wire("Metal3", drain_m4, drain_y, drain_m4, bottom_y, 0.3)
+    wire("Metal3", r5_x, bottom_y, drain_m4, bottom_y, 0.3)
+    stack(1, 3, r5_x, bottom_y)
+
+    # Place the unit tails in three rows
+    tail_x = x0 + 11.6
+    t2a = Mos("nmos", 16, 1.0, 8, tail_x, y0 + 1.3)
+    t2b = Mos("nmos", 16, 1.0, 8, tail_x, y0 + 5.05)
+    t3 = Mos("nmos", 20, 1.0, 10, tail_x, y0 + 8.8)
+
+    # Tie the tail sources to vss on the right
+    vss_x = x0 + 25.9
+    box("Metal1", vss_x, y0, vss_x + 0.3, t3.source_y + 0.14)
+    for tail in (t2a, t2b, t3):
+        box("Metal1", tail.source_x[1], tail.source_y - 0.14, vss_x, tail.source_y + 0.14)
+
+    # Join the tail gates to ntail
+    ntail_x = x0 + 22.2
+    for tail in (t2a, t2b, t3):
+        via(1, ntail_x, tail.gate_y)
+    wire("Metal2", ntail_x, t2a.gate_y, ntail_x, t3.gate_y, 0.3)
+    via(2, ntail_x, t2a.gate_y)
+    wire("Metal3", ntail_x, y0 + 0.15, ntail_x, t2a.gate_y, 0.3)
+
+    # Join t2 to the second pair's sources
+    join_x = t2a.drain_x[0] + 0.2
+    wire("Metal2", join_x, t2a.drain_y, join_x, t2b.drain_y, 0.3)
+    via(1, x0 + 10.95, source_y)
+    box("Metal2", x0 + 10.75, t2b.drain_y - 0.2, t2b.drain_x[0] + 0.1, t2b.drain_y + 0.2)
+    box("Metal2", x0 + 10.75, source_y - 0.2, x0 + 11.15, t2b.drain_y + 0.2)
+
+    # Place the converter pair and its mirror
+    upper_row_y = y0 + 12.55
+    m5 = Mos("nmos", 6, 0.13, 2, x0 + 11.8, upper_row_y)
+    m6 = Mos("nmos", 6, 0.13, 2, x0 + 13.5, upper_row_y)
+    box("Metal1", m5.source_x[0], m5.source_y - 0.14, x0 + 15.2, m5.source_y + 0.14)
+    box("Metal1", m6.source_x[1] - 0.16, m5.source_y - 0.16, x0 + 15.2, m5.source_y + 0.16)
+    pmos_y = y0 + 17.3
+    m7 = Mos("pmos", 6, 0.2, 2, x0 + 11.73, pmos_y)
+    m8 = Mos("pmos", 6, 0.2, 2, x0 + 13.43, pmos_y)
+    box("Metal1", m7.gate_x[0], m7.gate_y - 0.13, m8.gate_x[1], m7.gate_y + 0.13)
+    box("Metal1", m7.source_x[0], m7.source_y - 0.14, m8.source_x[1], m7.source_y + 0.14)
+
+    # Tie the mirror sources and its well to vdda
+    well_tap(x0 + 11.9, y0 + 21.7, x0 + 14.7, y0 + 22.1)
+    box("NWell", x0 + 11.42, pmos_y - 0.31, x0 + 15.2, y0 + 22.34)
+    box("Metal1", x0 + 11.9, m7.source_y, x0 + 14.7, y0 + height - 0.4)
+
+    # Join t3 to the converter's sources
+    t3_x = x0 + 15.0
+    via(1, t3_x, m5.source_y)
+    wire("Metal2", t3_x, t3.drain_y, t3_x, m5.source_y, 0.3)
+
+    # Route n2p and n2m to the converter gates
+    gate_m5, gate_m6 = sum(m5.gate_x) / 2, sum(m6.gate_x) / 2
+    wire("Metal3", drain_m4, bottom_y, drain_m4, m5.gate_y, 0.3)
+    wire("Metal3", drain_m4, m5.gate_y, gate_m5, m5.gate_y, 0.3)
+    stack(1, 3, gate_m5, m5.gate_y)
+    cross_y = bottom_y + 0.9
+    stack(2, 4, r4_x, bottom_y)
+    wire("Metal4", r4_x, bottom_y, r4_x, cross_y, 0.3)
+    wire("Metal4", r4_x, cross_y, gate_m6, cross_y, 0.3)
+    wire("Metal4", gate_m6, cross_y, gate_m6, m6.gate_y, 0.3)
+    stack(1, 4, gate_m6, m6.gate_y)
+
+    # Route dio and conv up to the mirror
+    drain_m5, drain_m6 = sum(m5.drain_x) / 2, sum(m6.drain_x) / 2
+    wire("Metal2", drain_m5, m5.drain_y, drain_m5, m7.drain_y, 0.3)
+    via(1, drain_m5, m7.gate_y)
+    wire("Metal2", drain_m6, m6.drain_y, drain_m6, m8.drain_y, 0.3)
+
+    # Place the output inverters on vddd
+    n1 = Mos("nmos", 0.5, 0.13, 1, x0 + 16.8, upper_row_y)
+    p1 = Mos("pmos", 2, 0.13, 1, x0 + 16.8, pmos_y)
+    n2 = Mos("nmos", 1, 0.13, 1, x0 + 18.8, upper_row_y)
+    p2 = Mos("pmos", 3, 0.13, 2, x0 + 18.8, pmos_y)
+
+    # Tie the inverter NMOS sources down to the t3 source rail
+    inverter_vss_x = x0 + 20.0
+    box("Metal1", n1.source_x[0], n1.source_y - 0.14, n1.source_x[1], n2.source_y + 0.14)
+    box("Metal1", n1.source_x[0], n2.source_y - 0.14, inverter_vss_x + 0.3, n2.source_y + 0.14)
+    box("Metal1", inverter_vss_x, t3.source_y, inverter_vss_x + 0.3, n2.source_y + 0.14)
+
+    # Tie the inverter PMOS sources and their well to vddd
+    well_tap(x0 + 16.9, y0 + 20.7, x0 + 20.0, y0 + 21.1)
+    box("Metal1", p1.source_x[0], p1.source_y, p1.source_x[1], y0 + 20.8)
+    box("Metal1", p2.source_x[0], p2.source_y, p2.source_x[1], y0 + 20.8)
+    box("NWell", x0 + 16.49, pmos_y - 0.31, x0 + 20.43, y0 + 21.34)
+    vddd_y = y0 + 20.9
+    stack(1, 3, x0 + 19.7, vddd_y)
+    wire("Metal3", x0 + 19.7, vddd_y, x0 + width - 0.15, vddd_y, 0.3)
+
+    # Route conv to the first inverter
+    conv_x = x0 + 16.45
+    for device in (n1, p1):
+        box("Metal1", conv_x - 0.15, device.gate_y - 0.13, device.gate_x[1], device.gate_y + 0.13)
+        stack(1, 3, conv_x, device.gate_y)
+    wire("Metal3", conv_x, n1.gate_y, conv_x, p1.gate_y, 0.3)
+    via(2, drain_m6, p1.gate_y)
+    wire("Metal3", drain_m6, p1.gate_y, conv_x, p1.gate_y, 0.3)
+
+    # Route mid to the second inverter
+    mid_x = sum(n1.drain_x) / 2
+    wire("Metal2", mid_x, n1.drain_y, mid_x, p1.drain_y, 0.3)
+    mid_gate_x = x0 + 18.45
+    for device in (n2, p2):
+        box("Metal1", mid_gate_x - 0.15, device.gate_y - 0.13, device.gate_x[1], device.gate_y + 0.13)
+        stack(1, 3, mid_gate_x, device.gate_y)
+    wire("Metal3", mid_gate_x, n2.gate_y, mid_gate_x, p2.gate_y, 0.3)
+    jumper_y = y0 + 15.45
+    wire("Metal2", mid_x, jumper_y, mid_gate_x, jumper_y, 0.3)
+    via(2, mid_gate_x, jumper_y)
+
+    # Route out to the right edge
+    out_x = sum(n2.drain_x) / 2
+    wire("Metal2", out_x, n2.drain_y, out_x, p2.drain_y, 0.3)
+    via(2, out_x, jumper_y)
+    wire("Metal3", out_x, jumper_y, x0 + width - 0.15, jumper_y, 0.3)
+
+    return {
+        "outline": (x0, y0, x0 + width, y0 + height),
+        "inp": ("Metal3", (x0, upper_y)),
+        "inn": ("Metal3", (x0, lower_y)),
+        "out": ("Metal3", (x0 + width, jumper_y)),
+        "ntail": ("Metal3", (ntail_x, y0)),
+        "vddd": ("Metal3", (x0 + width, vddd_y)),
+        "vdda": ("Metal1", (x0, y0 + height - 0.5, x0 + width, y0 + height)),
+        "vss": ("Metal1", (x0, y0, x0 + width, y0 + 0.5)),
+    }
+
+
+
+def draw_ring(x1, y1, x2, y2):
+    """Substrate tap ring around the core, 0.6 um wide."""
+    substrate_tap(x1, y1, x2, y1 + 0.6)
+    substrate_tap(x1, y2 - 0.6, x2, y2)
+    for x in (x1, x2 - 0.6):
+        substrate_tap(x, y1 + 0.7, x + 0.6, y2 - 0.7)
+
+        # Bridge the corners without contacts, whose arrays would come too close there
+        for y in (y1 + 0.55, y2 - 0.75):
+            box("Activ", x, y, x + 0.6, y + 0.2)
+            box("pSD", x - 0.03, y, x + 0.63, y + 0.2)
+            box("Metal1", x + 0.02, y, x + 0.58, y + 0.2)
+
+
+if __name__ == "__main__":
+    output = sys.argv[1] if len(sys.argv) > 1 else "build/gds/rx_core.gds"
+    os.makedirs(os.path.dirname(output) or ".", exist_ok=True)
+
+    # stages, dummy capacitor and slicer
+    stages = draw_stages(0)
+    x_island = draw_dummy_cap(-0.3, TRACKS["in_replica"], (0.6, P_ROW_Y + 2.45))
+    stages["landings"]["in_replica"].append(x_island)
+    x_slicer, y_slicer = 37.0, -14.73
+    slicer = draw_slicer(x_slicer, y_slicer)
+
+    # Carry both stage outputs down to the slicer inputs at equal length
+    for track, port, x in (("out_tia", "inn", 35.5), ("out_replica", "inp", 36.2)):
+        y_input = slicer[port][1][1]
+        via(3, x, TRACKS[track])
+        stages["landings"][track].append(x)
+        wire("Metal3", x, TRACKS[track], x, y_input, 0.4)
+        wire("Metal3", x, y_input, x_slicer + 0.15, y_input, 0.3)
+    for track, points in stages["landings"].items():
+        wire("Metal4", min(points), TRACKS[track], max(points), TRACKS[track], 0.4)
+
+    # Join the supply rails of the stages and the slicer
+    vdda_rail = (stages["pmos"][-1].source_x[1], P_ROW_Y + 2.45)
+    vdda_slicer = slicer["vdda"][1]
+    wire("Metal1", vdda_rail[0] - 0.2, vdda_rail[1], 36.6, vdda_rail[1], 0.4)
+    wire("Metal1", 36.6, vdda_rail[1], 36.6, (vdda_slicer[1] + vdda_slicer[3]) / 2, 0.4)
+    wire("Metal1", 36.6, (vdda_slicer[1] + vdda_slicer[3]) / 2, x_slicer + 0.2, (vdda_slicer[1] + vdda_slicer[3]) / 2, 0.4)
+    vss_strip = stages["vss_bottom"]
+    box("Metal1", vss_strip[2] - 0.2, vss_strip[1] + 0.02, x_slicer + 0.2, vss_strip[3] - 0.02)
+
+    # tap ring
+    outline = top.dbbox()
+    ring = (outline.left - 1.2, outline.bottom - 1.2, outline.right + 1.2, outline.top + 1.2)
+    draw_ring(*ring)
+
+    # Join every substrate strip and the slicer's rail to the ring in metal
+    for strip in (stages["vss_top"], stages["vss_bottom"]):
+        box("Metal1", ring[0] + 0.3, strip[1] + 0.02, strip[0] + 0.3, strip[3] - 0.02)
+    for x in (x_slicer + 2.0, x_slicer + 13.0, x_slicer + 24.0, 10.0, 20.0):
+        box("Metal1", x, ring[1] + 0.3, x + 0.5, y_slicer + 0.3)
+
+    # port labels
+    label("Metal4", "pd", min(stages["landings"]["in_tia"]) + 0.2, TRACKS["in_tia"])
+    label("Metal4", "rep_in", min(stages["landings"]["in_replica"]) + 0.2, TRACKS["in_replica"])
+    label("Metal3", "vg", *stages["vg"])
+    label("Metal3", "out", slicer["out"][1][0] - 0.2, slicer["out"][1][1])
+    label("Metal3", "ntail", slicer["ntail"][1][0], slicer["ntail"][1][1] + 0.2)
+    label("Metal3", "vddd", slicer["vddd"][1][0] - 0.2, slicer["vddd"][1][1])
+    label("Metal1", "vdda", 3.0, P_ROW_Y + 2.45)
+    label("Metal1", "vss", ring[0] + 0.3, (ring[1] + ring[3]) / 2)
+    label("Metal4", "tia_out", max(stages["landings"]["out_tia"]) - 0.2, TRACKS["out_tia"])
+    label("Metal4", "rep_out", max(stages["landings"]["out_replica"]) - 0.2, TRACKS["out_replica"])
+
+    layout.write(output)
+    print(f"layout: wrote {output}")

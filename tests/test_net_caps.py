@@ -1,0 +1,46 @@
+# Tests of the wiring capacitance sum of the extracted core
+
+import subprocess
+import sys
+from pathlib import Path
+
+SCRIPT = Path(__file__).resolve().parent.parent / "layout" / "net_caps.py"
+
+NETLIST = """* made-up extracted netlist
+.subckt rx_core pd rep_in vg out ntail vdda vddd vss
+Cw0 tia_out vss 2f
+Cw1 rep_out tia_out 0.5f
+Cw2 pd vss 1e-15
+Cw3 rep_in vdda 3f
+Cw4 rep_out vss 1f
+X0 tia_out pd vss vss sg13_lv_nmos w=1u l=0.13u
+.ends
+"""
+
+
+def run(tmp_path, text):
+    path = tmp_path / "core.spice"
+    path.write_text(text)
+    return subprocess.run([sys.executable, str(SCRIPT), str(path)], capture_output=True, text=True)
+
+
+def test_sums_each_net(tmp_path):
+    result = run(tmp_path, NETLIST)
+    assert result.returncode == 0, result.stderr
+    rows = {line.split()[0]: [float(x) for x in line.split()[1:]] for line in result.stdout.splitlines()[1:]}
+    assert rows["tia_out"] == [2.5, 2.0, 0.5]
+    assert rows["rep_out"] == [1.5, 1.0, 0.5]
+    assert rows["pd"] == [1.0, 1.0, 0.0]
+    assert rows["rep_in"] == [3.0, 0.0, 3.0]
+
+
+def test_missing_net_fails(tmp_path):
+    result = run(tmp_path, NETLIST.replace("Cw2 pd vss 1e-15\n", ""))
+    assert result.returncode != 0
+    assert "pd" in result.stderr
+
+
+def test_unreadable_line_fails(tmp_path):
+    result = run(tmp_path, NETLIST.replace("Cw0 tia_out vss 2f", "Cw0 tia_out vss 2f m=2"))
+    assert result.returncode != 0
+
