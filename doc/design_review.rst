@@ -37,8 +37,9 @@ Findings of the first review
      - serious
      - The string hangs from a foot that tracks the dark level plus Mf's own
        gate-source voltage, so the code sets Mf's overdrive.
-     - ac at every corner (rows transimpedance and bandwidth) printing
-       mf_share_pct, and link200 at ss_cold.
+     - ac at every corner (rows transimpedance and bandwidth), link200 at
+       ss_cold, and the block bench core_op, which prints mf_share_pct on the
+       schematic (``benches/blocks/blocks.toml``).
    * - R3
      - The noise bench at code 63 with no light left the first pair 93 to 124 mV
        off balance, and the slicer's referred noise rose 2 to 10 times.
@@ -84,15 +85,16 @@ Findings of the first review
      - serious
      - First pair in weak inversion at 25 uA a side or less over an rppd tail of
        about 50 mV, at most 40 fF on tia_out, gain taken in the second pair.
-     - link20 and ac at ss_cold, and the first-cut report in
-       :doc:`failures`.
+     - link20 and ac at ss_cold, the first-cut report in :doc:`failures`,
+       and core_op (trip_v, pair_vgs_v, pair_tail_v) at any corner.
    * - R9
      - At ss_cold the inverter current falls to a third, and a loop with 63 to
        70 degrees at typical ended at 47 to 56 degrees.
      - serious
      - The stability rule is applied at ss_cold. A small capacitor across Rf is
        the first remedy.
-     - loop at every corner (rows phase_margin and replica_phase_margin).
+     - loop at every corner (rows phase_margin and replica_phase_margin), on
+       the extracted core, and loop at every crossing (:doc:`crossings`).
    * - R10
      - rep_in carried about 55 fF where pd carried 130 fF, which moved the
        replica's phase margin by up to 13 degrees.
@@ -125,19 +127,23 @@ Cases from the second reading
        schematic. Wiring could take a 950 MHz schematic to 850 MHz while the row
        still passes.
      - serious
-     - Not built yet. The core layout and its extraction come with the next
-       stage of work, and each of these benches will then take the extracted
-       rx_core. Until then every such row is listed in ``signoff/pending`` as
-       measured on the schematic only.
-     - ``signoff/pending`` rows for the core layout.
+     - rx_core is drawn (``layout/rx_core.py``) and signed off on its own by
+       ``signoff/rx_core.toml`` (DRC, LVS, capacitance extraction and the
+       row core_transimpedance). ``signoff/photon.toml`` gives rx_core its
+       layout and simulates the extracted core, with its parallel fingers
+       merged by ``layout/merge_fingers.py``, in every receiver bench.
+     - rx_core.toml (drc, lvs, core_transimpedance and the layout fault);
+       link20, ac, noise and loop at every corner on the extracted core.
    * - S2
      - Calibration could start before the bias settles, because the start-up
        row allows 1000 ns and nothing set a minimum reset time. A pb node 9 mV
        short would leave the threshold up to 2.2 uA high.
      - serious
      - rst_n must stay low for at least 1 us after both supplies are valid.
-       pb and nb settle within 1 mV 384 to 441 ns after 95% of the supply
-       (startup, every corner), so 1 us leaves them well inside 1 mV. The
+       pb and nb settle within 1 mV 142 to 213 ns after 95% of the supply
+       (startup on the extracted core, every corner, with the DAC's 7 um
+       units; 384 to 441 ns with the first cut's 10 um units), so 1 us
+       leaves them well inside 1 mV. The
        threshold bench ramps both supplies, holds reset for exactly that time
        and then calibrates, so every threshold sample includes the start-up.
        startup prints pb_settle_1mv_ns and nb_settle_1mv_ns.

@@ -2,7 +2,8 @@ Design failures
 ===============
 
 Each failure met while building the receiver is kept here with its cause and
-its fix. Figures are from ``signoff sim`` runs on the schematic. A block figure
+its fix. Figures are from ``signoff sim`` runs on the schematic unless an entry
+names the extracted core. A block figure
 comes from the block testbenches in ``benches/blocks`` (``make blocks``), a
 receiver figure from the benches of ``signoff/photon.toml``.
 
@@ -29,9 +30,28 @@ Slow converter
    706 ps. The second pair now has 4 kohm loads on 16 tail units and the
    converter 10 units.
 
-Converter tail out of saturation
+Converter tail out of saturation (open)
    With 5 kohm second-pair loads the converter's tail sat at 0.18 V at
-   ss_cold, below the 0.2 V its units need. 4 kohm loads restored it.
+   ss_cold. The 4 kohm loads were meant to lift it to 0.2 V, and the resistor's
+   comment said so, but the crossing runs' level bench (slicer_levels, on the
+   schematic) shows t3 at 0.128 V at ss_cold, 42.6 mV below its units'
+   saturation voltage, so each unit carries 8.2 uA in place of 10 uA, and
+   37.7 mV below it at ss_1v14_85c. The comment now gives the operating point.
+   The slicer meets its rows there (slicer_prbs at ss_cold: 645 ps delay, no
+   errors). t3 is the second pair's output level less the converter's Vgs, and
+   it moves by 270 mV from ss_cold (0.13 V) to ff_hot (0.40 V); raising it
+   at ss_cold raises the converter's low level at ff_hot, which is already
+   above the output inverter's threshold (next entry). A converter whose tail
+   does not follow the second pair's level is the fix at the cause.
+
+Converter low level above the output inverter's threshold (open)
+   At ff_hot the converter's low level is 0.434 V and the first output
+   inverter's NMOS threshold 0.370 V (slicer_levels), so that NMOS carries
+   5.4 uA in the dark and holds its output at 99.4% of vddd in place of the
+   rail. The inverter still switches cleanly and every row is met. A longer
+   NMOS does not raise the threshold in this kit: at 0.3 um and 0.5 um it fell
+   to 0.239 V and 0.200 V (scratch runs of slicer_levels at ff_hot), so the
+   0.13 um device stays. The fix is the converter's level, as above.
 
 Lost zero after overload
    A 16 um by 0.2 um first pair with 6 kohm loads loaded each input with about
@@ -45,18 +65,32 @@ Calibration DAC and bias
 Output capacitance (open)
    With 2.5 um by 6 um units the DAC's output carried 38.8 fF, because each
    unit's drain reaches out through its triode switch. Units of 1.4 um by
-   10 um with two fingers on one drain bring it to 30.9 fF at tt and 38.7 fF at
-   ss_cold (dac_dc, code 42 with half set), still above the 15 fF aimed
-   for. A common cascode in the output path is the next step. Until then the
-   replica's input carries the 75 fF dummy plus this capacitance, and the
-   replica's phase margin stays above the TIA's at every corner.
+   10 um with two fingers on one drain brought it to 30.9 fF at tt and 38.7 fF
+   at ss_cold. The 7 um units of the unit-gain fix below bring it to 24.6 fF
+   at tt, 22.6 fF at ss_cold and 32.0 fF at ff_hot (dac_dc, code 42 with half
+   set), still above the 15 fF aimed for. A common cascode in the output path
+   is the next step. Until then the replica's input carries the 75 fF dummy
+   plus this capacitance, and the replica's phase margin stays above the
+   TIA's at every corner.
 
-Unit gain at ss_cold (open)
-   The unit current is 3.4% low at ss_cold (dac_dc), so the ten-step add
-   is 10.11 uA instead of 10.5 uA. The PMOS diode that makes pb and the units
-   sit at different drain voltages, and so do the NMOS mirror's reference and
-   copy. Matching those drain voltages is the fix. The threshold rows are met
-   with it.
+Unit gain at ss_cold
+   The unit current was 3.4% low at ss_cold (dac_dc gain error -3.40%, against
+   -0.65% at tt and +1.11% at ff_hot), so the ten-step add was 10.11 uA
+   instead of 10.5 uA. The PMOS diode that makes pb sat at its own Vsg while
+   the units sat at the output plus their switch drop, and the NMOS mirror's
+   reference and copies sat at ibias and pb. The kit's long devices still move
+   about 1.2% per 100 mV of drain voltage. The bias block now takes pb below a
+   copy of the steering switch at the same current density, the nb diode
+   likewise, and cascodes the reference mirror so that its copies' drains
+   follow the reference's. The units are 7 um long in place of 10 um, so that
+   they stay off the triode edge at ss_cold (source margin 42 mV before,
+   75 mV after). The dac_dc gain error is now +0.58% at tt, -0.06% at ss_cold
+   and +1.01% at ff_hot, and dac_dc prints it at both edges of the output
+   window. pb settles to 1 mV in 107 ns at ss_cold (470 ns before,
+   dac_startup), and the DAC's noise at ss_cold is 0.122 uA rms (0.117 uA
+   before, dac_noise). Before the fix, the receiver's threshold error was at
+   most 0.81 uA over 60 samples on the schematic; the figure after it, on the
+   extracted core, is in the README's table.
 
 Testbenches
 -----------
@@ -65,6 +99,50 @@ Link bench run time
    With a 5 ps step limit one link run took more than ten minutes. A 50 ps
    limit, with the simulator's own step control on the edges, gives the same
    error count in about two minutes.
+
+Threshold bench run time on the extracted core
+   A threshold sample took 176 s on the schematic, and the extracted core's
+   125 fingers made the transient benches about 40% slower again. After the
+   finger merge (below), a timing run of one sample on a busy machine took
+   250 s with the clock running through reset and 124 s with a clock that
+   runs only for the first 50 ns (to reset the logic) and from 50 ns before
+   reset is released until calibration ends, with the same calibration code
+   and threshold (error 0.262 uA both ways). The clock edges during reset
+   moved only the synchroniser but set the simulator's step. In the sign-off
+   run a sample now takes about 70 s, and the receiver's whole sign-off 76
+   CPU minutes.
+
+Layout and extraction
+---------------------
+
+Extraction hung on a floating pad
+   A via2 drawn on a Metal2 pad that no wire reached made Magic's ext2spice
+   run without end. The pad was a leftover of an earlier route, and it is
+   gone.
+
+Loop bench lost the inverters in the extracted netlist
+   The extraction writes each finger as its own device and names source and
+   drain by position, so half of the inverter's fingers had drain and source
+   swapped against the schematic. The loop bench looked for a device with its
+   drain on the output and skipped those fingers, and so broke a loop that was
+   still closed through them. It now accepts a finger with drain and source
+   either way round, and fails when it finds neither feedback inverter.
+
+Extracted core slower to simulate
+   The flat extraction has 125 transistor fingers where the schematic has 23
+   devices, and the transient benches ran about 40% longer on it.
+   ``layout/merge_fingers.py`` writes the fingers that share all four nets,
+   the model and the length back as one device with the summed width and
+   junction geometry. The kit scales mismatch with the device's whole area,
+   so the merged device keeps its fingers' spread.
+
+Circuit fault no longer reached the simulation
+   The planted fault that shortens Rf patched only the TIA's schematic. Once
+   the benches simulated the extracted core, signoff refused the run, because
+   the extraction no longer matched the schematic, and the fault went
+   uncaught. The patch now makes the same slip in the layout script's strip
+   length as well, and its build redraws and extracts the core, so the short
+   Rf reaches the extracted netlist and the transimpedance row catches it.
 
 Calibration logic
 -----------------

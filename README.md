@@ -25,40 +25,52 @@ vdda                |           |                         | cmp   | code[5:0], h
 
 ## Results
 
-Every figure below is from the schematic with estimated wire loads, at the corners of the specification (tt: 1.20 V, 27 C; ss_cold: ss, 1.14 V, 0 C, passives wcs; ff_hot: ff, 1.26 V, 85 C, passives bcs). They were printed by `signoff run signoff/photon.toml` (the run that `make test` starts) and are the worst value over the corners unless a corner is named. The core is not drawn yet, so no figure is from an extracted layout, and rows that bind on the extracted core stay open.
+Every figure below was printed by `signoff run signoff/photon.toml` (the run that `make test` starts) at the corners of the specification (tt: 1.20 V, 27 C; ss_cold: ss, 1.14 V, 0 C, passives wcs; ff_hot: ff, 1.26 V, 85 C, passives bcs), and is the worst value over the corners unless a corner is named. The Netlist column says what was simulated. "Extracted core" means that rx_core (TIA, replica and slicer) comes from its drawn layout with extracted wiring capacitance, while the bias, DAC and gate bias blocks and the standard cells are schematics; signoff's own table says "on the schematic" for these rows because those blocks have no layout. The link eye comes from the link bench's printout in `signoff sim` runs of the same deck (see `doc/extracted.rst`).
 
-| Row | Limit | Figure | Worst at | Bench |
-|---|---|---|---|---|
-| PRBS7 errors at 1.25 Gb/s, 20 uA p-p, after calibration | 0 | 0 (eye 0.94 UI or more) | every corner | link20 |
-| PRBS7 errors at 1.25 Gb/s, 200 uA p-p | 0 | 0 (eye 0.50 UI or more) | every corner | link200 |
-| Transimpedance at 10 MHz | at least 2.0 kohm | 2.52 kohm | ff_hot | ac |
-| -3 dB bandwidth | at least 900 MHz | 1492 MHz | ss_cold | ac |
-| Input-referred noise to 1 GHz | at most 0.6 uA rms | 0.226 uA rms | ff_hot | noise |
-| TIA loop phase margin | at least 55 deg | 67.2 deg | ss_cold | loop |
-| Replica loop phase margin | at least 55 deg | 72.0 deg | ss_cold | loop |
-| Start-up settling after a 1 us supply ramp | at most 1000 ns | 211 ns | ff_hot | startup |
-| Threshold error after calibration, 20 mismatch samples at each corner | at most 1.5 uA | 0.81 uA (60 samples) | ff_hot | threshold |
-| Offset before calibration, 20 mismatch samples at each corner (reported) | none | -6.5 to 6.5 uA | | threshold |
-| Power while receiving, both supplies | at most 8 mW at tt | 1.11 mW | tt | link20 |
-| PRBS7 errors at 1.6 Gb/s, 20 uA p-p (stretch) | 0 | 0 | every corner | link1g6 |
-| Calibration logic testbench failures | 0 | 0 | | sar |
-| Outputs unknown after reset in Icarus | 0 | 0 | | sar |
+| Row | Limit | Figure | Worst at | Bench | Netlist |
+|---|---|---|---|---|---|
+| PRBS7 errors at 1.25 Gb/s, 20 uA p-p, after calibration | 0 | 0 (eye 0.86 UI or more) | every corner | link20 | extracted core |
+| PRBS7 errors at 1.25 Gb/s, 200 uA p-p | 0 | 0 | every corner | link200 | extracted core |
+| Transimpedance at 10 MHz | at least 2.0 kohm | 2.52 kohm | ff_hot | ac | extracted core |
+| -3 dB bandwidth | at least 900 MHz | 1271 MHz | ss_cold | ac | extracted core |
+| Input-referred noise to 1 GHz | at most 0.6 uA rms | 0.235 uA rms | ss_cold | noise | extracted core |
+| TIA loop phase margin | at least 55 deg | 67.0 deg | ss_cold | loop | extracted core |
+| Replica loop phase margin | at least 55 deg | 70.8 deg | ss_cold | loop | extracted core |
+| Start-up settling after a 1 us supply ramp | at most 1000 ns | 114 ns | ss_cold | startup | extracted core |
+| Threshold error after calibration, 20 mismatch samples at each corner | at most 1.5 uA | 0.84 uA (60 samples) | ss_cold | threshold | extracted core |
+| Offset before calibration, 20 mismatch samples at each corner (reported) | none | -6.5 to 4.5 uA | | threshold | extracted core |
+| Power while receiving, both supplies | at most 8 mW at tt | 1.12 mW | tt | link20 | extracted core |
+| PRBS7 errors at 1.6 Gb/s, 20 uA p-p (stretch) | 0 | 0 | every corner | link1g6 | extracted core |
+| Calibration logic testbench failures | 0 | 0 | | sar | RTL in Icarus |
+| Outputs unknown after reset in Icarus | 0 | 0 | | sar | RTL in Icarus |
 
-Open items are listed in `signoff/pending`, which CI prints after every run: the core layout and its extracted netlist, the Verilog-A model, the OpenROAD flow of the calibration logic, and the planted faults that belong to those parts.
+The core's own sign-off, `signoff run signoff/rx_core.toml`, ends SIGNOFF PASS: no DRC violation, LVS match (52 devices, 8 ports), 177.9 fF of extracted wiring, a transimpedance of 2.52 kohm at ff_hot on the extracted core (ac bench, limit 2.0 kohm), and its planted layout fault caught by LVS. The core is 2147.5 um2.
+
+`doc/extracted.rst` sets the schematic and the extracted core against each other at each corner, and gives the extracted wiring capacitance of tia_out, rep_out, pd and rep_in. `doc/crossings.rst` holds the shortest benches at the crossings of process, supply, temperature and passives that the specification's ranges allow (made by `make crossings`, outside CI); every figure there meets its limit.
+
+Open items are listed in `signoff/pending`, which CI prints after every run: the Verilog-A model, the OpenROAD flow of the calibration logic, the planted faults that belong to those parts, and the check for light during calibration (design review case L1).
+
+## Layout
+
+![rx_core layout](doc/images/rx_core_layout.png)
+
+`layout/rx_core.py` places the kit's PCells and draws the wires of rx_core. From left to right: the 75 fF MIM dummy on rep_in; the two stages, with their PMOS and NMOS inverters interdigitated ABBA between end dummies, the two Mf devices side by side, and the four Rf strips below them (replica and TIA between two dummy strips); and the slicer, whose first pair is common-centroid with dummies. Both stage outputs run on Metal4 tracks to the slicer's inputs. Substrate and well taps ring the core. Every port of cells/rx_core.spice is labelled on metal in the top cell. `make picture` redraws the picture above from the GDS.
 
 ## Getting started
 
-You need the machine's EDA tools on the PATH: `signoff` (the project's sign-off command), ngspice 45 with XSPICE's `d_cosim` and its Icarus bridge (`ivlng.so`), Icarus Verilog 13, Python 3 and the IHP SG13G2 kit under `$PDK_ROOT`. `signoff` runs every check of the specification, and only its last line `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list.
+You need the machine's EDA tools on the PATH: `signoff` (the project's sign-off command), ngspice 45 with XSPICE's `d_cosim` and its Icarus bridge (`ivlng.so`), Icarus Verilog 13, Python 3, KLayout's Python module in the Python that `$PYTHON_EXE` names, and the IHP SG13G2 kit under `$PDK_ROOT`. `signoff` runs every check of the specification, and only its last line `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list.
 
-Run the receiver at typical (calibration, then one PRBS7 period at 1.25 Gb/s and 20 uA). It prints the error count, the eye width in unit intervals and the calibration code:
+Run the receiver at typical (calibration, then one PRBS7 period at 1.25 Gb/s and 20 uA on the extracted core). It draws and extracts the core first, then prints the error count, the eye width in unit intervals and the calibration code:
 
     make sim
 
-Build everything from source and run all that CI runs (the Python tests, then `signoff run` on `signoff/photon.toml`, then the pending list):
+Build everything from source and run all that CI runs (the Python tests, then `signoff run` on `signoff/rx_core.toml` and on `signoff/photon.toml`, then the pending list and the CPU minutes of the sign-off runs):
 
     make test
 
-`.ci/run` installs what it needs and runs `make test`. On a clean clone with 8 cores the whole run took 23 minutes (175 CPU minutes). The longest single run is one threshold mismatch sample, about 3 minutes (176 s). A link run takes about 2.3 minutes, and ac, noise, loop and startup take under 10 s each.
+`.ci/run` installs what it needs and runs `make test`. Other targets: `make layout` (GDS, extraction, merged netlist and the wiring capacitance), `make picture`, `make blocks CORNER=ss_cold` (block testbenches) and `make crossings` (the crossing corners, outside CI).
+
+On this machine with 8 cores, `signoff run signoff/photon.toml` took 10.6 minutes of wall time and 75.7 CPU minutes, and `signoff run signoff/rx_core.toml` 10 s. The longest single runs are a link run, about 2.5 minutes, and one threshold mismatch sample, about 70 s; ac, noise, loop and startup take under 10 s each.
 
 ## Pins
 
@@ -88,6 +100,9 @@ The bench's reference current is ideal. On silicon the reference's trim toleranc
 
 - `doc/design_review.rst`: the failing cases found in the plan, their fixes and the benches that cover them.
 - `doc/failures.rst`: design failures met while building the receiver, and the first-cut report.
+- `doc/extracted.rst`: schematic against extracted core at each corner, and the extracted wiring capacitance.
+- `doc/crossings.rst`: the crossing corners (generated by `make crossings`).
+- `signoff/rx_core.toml`: the core's layout sign-off (DRC, LVS, extraction, one row on the core alone).
 - `signoff/photon.toml`: the blocks, the benches and the planted faults. `signoff/photon.limits.toml` holds the specification's limits and is a locked copy.
 
 ## Layout of the repository
@@ -100,3 +115,4 @@ The bench's reference current is ideal. On silicon the reference's trim toleranc
 | benches/ | ngspice decks, the photodiode bench model and the loop bench script |
 | photon/ | Stimulus writer, PRBS generator and error counter |
 | tests/ | Python tests, the records they read (tests/cases/) and the planted faults (tests/faults/) |
+| layout/ | The core's layout script, its picture script, the finger merge and the wiring capacitance sum |
