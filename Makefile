@@ -9,7 +9,7 @@ CONFIGS := signoff/rx_core.toml signoff/photon.toml
 GDS := build/gds/rx_core.gds
 PHOTON := photon/stimulus.py photon/prbs.py photon/error_counter.py
 
-.PHONY: all deps rtl stimulus layout picture sim test blocks crossings sar-bench cases clean
+.PHONY: all deps rtl stimulus layout picture sim test blocks crossings cal-light datasheet flow sar-bench cases clean
 
 all: rtl stimulus layout
 
@@ -23,14 +23,14 @@ $(RTL)/rx_cal_cosim.vvp: rtl/rx_cal.sv rtl/rx_cal_cosim.sv
 # photocurrent records of the link benches
 stimulus: $(STIM)/link20.inc $(STIM)/link200.inc $(STIM)/link1g6.inc
 
-$(STIM)/link20.inc: $(PHOTON)
-	$(PYTHON) -m photon.stimulus $@ --rate-gbps 1.25 --amplitude-ua 20 --start-ns 540
+$(STIM)/link20.inc: $(PHOTON) Makefile
+	$(PYTHON) -m photon.stimulus $@ --rate-gbps 1.25 --amplitude-ua 20 --start-ns 760
 
-$(STIM)/link200.inc: $(PHOTON)
-	$(PYTHON) -m photon.stimulus $@ --rate-gbps 1.25 --amplitude-ua 200 --start-ns 540
+$(STIM)/link200.inc: $(PHOTON) Makefile
+	$(PYTHON) -m photon.stimulus $@ --rate-gbps 1.25 --amplitude-ua 200 --start-ns 760
 
-$(STIM)/link1g6.inc: $(PHOTON)
-	$(PYTHON) -m photon.stimulus $@ --rate-gbps 1.6 --amplitude-ua 20 --start-ns 540
+$(STIM)/link1g6.inc: $(PHOTON) Makefile
+	$(PYTHON) -m photon.stimulus $@ --rate-gbps 1.6 --amplitude-ua 20 --start-ns 760
 
 # receiver core layout and its extracted netlist with parallel fingers merged
 layout: $(GDS) build/extracted/rx_core_merged.spice
@@ -98,11 +98,33 @@ crossings: layout
 	done
 	$(PYTHON) benches/crossings/table.py $(CROSSINGS_CONFIG) build/crossings doc/crossings.rst
 
+# datasheet curves from runs at the three corners and the last sign-off run
+DATASHEET_BENCHES := ac noise link20
+
+datasheet: all
+	@test -f build/signoff/photon/spec/values.csv || { echo "datasheet: run make test first" >&2; exit 1; }
+	@$(PYTHON) -c "import matplotlib" 2>/dev/null || $(PYTHON) -m pip install --quiet --disable-pip-version-check matplotlib
+	@for corner in tt ss_cold ff_hot; do \
+		signoff sim $(CONFIG) $(DATASHEET_BENCHES) --corner $$corner -j 3 --out build/datasheet/$$corner || exit 1; \
+	done
+	$(PYTHON) doc/plots.py build/datasheet build/signoff/photon doc/images
+
+# one transistor-level calibration under PRBS7 light at 20 uA, outside CI
+cal-light: all build/stim/cal_light.inc
+	signoff sim $(CROSSINGS_CONFIG) cal_light --corner $(CORNER) --out build/cal_light/$(CORNER)
+
+build/stim/cal_light.inc: benches/cal_light/light.py $(PHOTON)
+	PYTHONPATH=. $(PYTHON) benches/cal_light/light.py $@
+
 # calibration logic testbench, run by signoff in its own folder
 sar-bench:
 	@test -n "$(SIGNOFF_DIR)" || { echo "sar-bench: SIGNOFF_DIR is not set" >&2; exit 1; }
 	iverilog -g2012 -o $(SIGNOFF_DIR)/rx_cal_tb.vvp rtl/rx_cal.sv tb/rx_cal_tb.sv
 	vvp -n $(SIGNOFF_DIR)/rx_cal_tb.vvp
+
+# OpenROAD flow of the calibration logic and its gate-level bench
+flow:
+	$(PYTHON) flow/bench.py
 
 # error counter test records
 cases:

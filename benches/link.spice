@@ -48,10 +48,14 @@ meas tran tia_out_min_v min v(xrx.xcore.tia_out) from=$&t_data_start to=$&t_data
 meas tran recovered when stage_difference=0 rise=1 td=$&t_ones_end
 let recovery_ps = 1e12*(recovered - t_ones_end)
 
+* calibration finished and clean before the data
+let cal_ready = (cal_done gt 0.5) * (cal_err lt 0.5)
+
 echo "cal_code = $&cal_code"
 echo "cal_half = $&cal_half"
 echo "cal_done = $&cal_done"
 echo "cal_err = $&cal_err"
+echo "cal_ready = $&cal_ready"
 echo "power_mw = $&power_mw"
 echo "pd_min_v = $&pd_min_v"
 echo "tia_out_min_v = $&tia_out_min_v"
@@ -61,4 +65,9 @@ echo "recovery_ps = $&recovery_ps"
 set wr_vecnames
 set wr_singlescale
 wrdata dout.txt v(dout)
+
+* Write the slicer input and the calibration for the datasheet
+let slicer_input = v(xrx.xcore.rep_out) - v(xrx.xcore.tia_out)
+wrdata slicer_input.txt slicer_input
+wrdata calibration.txt code_value v(cal_done) v(cal_err)
 .endc

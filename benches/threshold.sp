@@ -19,11 +19,11 @@ rrst rst_src rst_n 1k
 * until calibration is done, stopping in the low phase. During reset the clock moves only
 * the synchroniser, and its edges cost most of the run time.
 vclk clock_free 0 pulse(0 {vddd} 5n 100p 100p 4.9n 10n)
-bclk clk_src 0 v = (time < 50n || (time > 1.95u && time < 2.502u)) ? v(clock_free) : 0
+bclk clk_src 0 v = (time < 50n || (time > 1.95u && time < 2.702u)) ? v(clock_free) : 0
 rclk clk_src clk 200
 
 * photocurrent ramps up to 20 uA and back, 200 ns each way
-.param ramp_start = 2.55u
+.param ramp_start = 2.75u
 .param ramp_time = 200n
 .csparam ramp_start = {ramp_start}
 .csparam ramp_time = {ramp_time}
@@ -32,7 +32,7 @@ iphoto vdda pd pwl(0 0 {ramp_start} 0 {ramp_start + ramp_time} 20u {ramp_start +
 .control
 set num_threads=1
 save v(cmp) v(vddd_pin) v(cal_done) v(cal_err) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(half)
-tran 20p 3u 0 1n
+tran 20p 3.2u 0 1n
 
 * calibration result
 let logic_one = vecmax(v(vddd_pin))
@@ -40,10 +40,10 @@ let code_value = (v(code0)+2*v(code1)+4*v(code2)+8*v(code3)+16*v(code4)+32*v(cod
 let half_value = v(half)/logic_one
 let done_value = v(cal_done)/logic_one
 let err_value = v(cal_err)/logic_one
-meas tran cal_code find code_value at=2.54u
-meas tran cal_half find half_value at=2.54u
-meas tran cal_done find done_value at=2.54u
-meas tran cal_err find err_value at=2.54u
+meas tran cal_code find code_value at=2.74u
+meas tran cal_half find half_value at=2.74u
+meas tran cal_done find done_value at=2.74u
+meas tran cal_err find err_value at=2.74u
 
 * switching currents on the way up and down; their midpoint cancels the slicer's delay
 let decision = v(cmp) - 0.5*v(vddd_pin)

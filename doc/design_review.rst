@@ -158,8 +158,8 @@ Cases from the second reading
        by the midband transimpedance.
      - noise (row noise).
 
-Open cases found while building
--------------------------------
+Cases found while building
+--------------------------
 
 .. list-table::
    :header-rows: 1
@@ -174,9 +174,72 @@ Open cases found while building
      - Light during calibration raises the search result by up to 20 codes. If
        it rises by more than 9.5 codes, the added threshold sits above the
        20 uA peak, so the 16-cycle check never sees a high sample and
-       cal_done rises with a threshold above the signal.
+       cal_done rises with a threshold above the signal. The first sar sweep
+       let 11 of its 18 light cases through.
      - serious
-     - None yet. A second check one or two codes above the null would catch
-       most of these cases, and it changes the calibration sequence, so it goes
-       through the same review before it is built.
-     - sar prints undetected_light, the count of such cases in its sweep.
+     - A second check below the null (R12 below).
+     - sar's light sweep and reset during traffic (row logic_bench), which
+       print every case that escapes both checks as a listed miss with the
+       lift it caused (undetected_light); none escapes now.
+
+Review of the calibration change
+--------------------------------
+
+After the search, rx_cal loads the null minus two codes with half low, waits
+four cycles and samples the slicer for 16 cycles, every sample of which must
+be high. A low sample means that data light lifted the null, and cal_err is
+set. The add of ten codes with half and its all-low check follow as before,
+and the sequence takes 64 cycles, 66 with the two-edge reset synchroniser that
+was added while the logic went through the flow. The change was reviewed on the requirements
+and the plan before it was built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 10 28 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R12a
+     - The sequence grows from 44 to 64 cycles, so data that starts at 540 ns
+       arrives during the second check. The error rows still pass because the
+       code is already loaded, and calibration is lost with no sign.
+     - serious
+     - The link data starts at 760 ns, the threshold bench's clock stops at
+       2.702 us and its ramp starts at 2.75 us, and the sar bench waits 80
+       cycles. A project row in every link bench requires cal_done high and
+       cal_err low when the data starts.
+     - rows link20_calibrated, link200_calibrated and link1g6_calibrated at
+       every corner; threshold (cal_code, cal_done, cal_err); sar.
+   * - R12b
+     - The null minus two wraps at a null of 1 (1 - 2 = 63 in six bits), so
+       the check below the null sees a low output and raises a false cal_err
+       in a clean case at an offset near 30 uA.
+     - moderate
+     - The code below the null saturates at 0.
+     - sar cases at nulls of 1 and 2 (offsets 30.4 and 29.4 uA), and the
+       planted logic fault, which removes the saturation and must be caught
+       by the row logic_bench.
+   * - R12c
+     - Light that stops between the search and the first check can lift the
+       null by up to 2 codes and pass both checks, leaving the threshold up to
+       2.5 uA high.
+     - moderate
+     - Accepted, and stated in the README as the residual of L1.
+     - sar's sweep of 17 offsets with light that stops right after the search,
+       which fails a threshold more than 2.5 uA above 10 uA and prints the
+       worst residual (light_stop_residual_ua).
+
+Transistor-level calibration under light
+----------------------------------------
+
+``make cal-light`` runs one calibration on the transistors (extracted core, tt)
+with PRBS7 light at 20 uA p-p from time zero through the whole sequence
+(``benches/cal_light/cal_light.sp``, run by ``signoff sim`` on
+``benches/crossings/crossings.toml``). The light lifted the null to 48 codes,
+against 31 in the dark at tt (link20), and the logic ended at code 58 with half
+set, cal_err high and cal_done low at 750 ns. The threshold after the add sat
+near 27 uA, above the 20 uA peak, so the check above the dark level could not
+see the light, and the check below the null flagged it.

@@ -147,13 +147,22 @@ Circuit fault no longer reached the simulation
 Calibration logic
 -----------------
 
-Light during calibration (open)
+Light during calibration
    The sar bench runs 18 calibrations under light (17 offsets and a reset
-   during traffic). Where the light lifts the search result by more than 9.5
-   codes, the threshold after the add lies above the 20 uA peak, the check
-   never sees a high sample and cal_done rises. The bench counts these as
-   undetected_light, 11 of the 18. The fix changes the calibration sequence
-   and is listed in the design review table as L1.
+   during traffic). Where the light lifted the search result by more than 9.5
+   codes, the threshold after the add lay above the 20 uA peak, the check
+   never saw a high sample and cal_done rose. The bench counted these as
+   undetected_light, 11 of the 18. A second check below the null (design
+   review, R12) now catches every one of them (undetected_light 0), and the
+   sequence takes 64 cycles in place of 44.
+
+Reset release not synchronised
+   rx_cal took rst_n straight to the asynchronous resets of its registers.
+   rst_n comes from a pin with no timing to clk, so a release near a clock
+   edge could leave some registers in reset for one more cycle than others.
+   The flow could only hold the release to the port's input budget. A
+   two-register synchroniser now asserts reset at once and releases the
+   logic two clock edges after rst_n rises, and the sequence takes 66 cycles.
 
 First-cut report
 ----------------

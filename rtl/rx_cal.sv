@@ -18,16 +18,21 @@ module rx_cal #(
 
   typedef enum logic [2:0] {
     Search,
-    Settle,
-    Check,
+    SettleBelow,
+    CheckBelow,
+    SettleAbove,
+    CheckAbove,
     Done,
     Failed
   } state_t;
 
   localparam int unsigned CountWidth = $clog2(CheckCycles + 1);
   localparam logic [5:0]  TopCode    = 6'd63 - 6'(StepsAbove);
+  localparam logic [5:0]  StepsBelow = 6'd2;
 
   state_t                state;
+  logic [1:0]            reset_sync;
+  logic                  run_n;
   logic [1:0]            cmp_sync;
   logic [2:0]            bit_index;
   logic [CountWidth-1:0] count;
@@ -35,10 +40,21 @@ module rx_cal #(
   logic                  light_seen;
   logic [5:0]            trial_bit;
   logic [5:0]            kept;
+  logic [5:0]            null_code;
+
+  // Release reset on the clock
+  // rst_n comes from a pin with no timing to clk, so it asserts at once and
+  // releases the logic two clock edges after it rises.
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) reset_sync <= 2'b00;
+    else        reset_sync <= {reset_sync[0], 1'b1};
+  end
+
+  assign run_n = reset_sync[1];
 
   // Synchronise the slicer output
-  always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n) cmp_sync <= 2'b00;
+  always_ff @(posedge clk or negedge run_n) begin
+    if (!run_n) cmp_sync <= 2'b00;
     else        cmp_sync <= {cmp_sync[0], cmp};
   end
 
@@ -46,10 +62,11 @@ module rx_cal #(
   assign trial_bit = 6'b1 << bit_index;
   assign kept      = cmp_sync[1] ? code : (code & ~trial_bit);
 
-  always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n) begin
+  always_ff @(posedge clk or negedge run_n) begin
+    if (!run_n) begin
       state      <= Search;
       code       <= 6'd32;
+      null_code  <= 6'd32;
       half       <= 1'b0;
       bit_index  <= 3'd5;
       count      <= '0;
@@ -61,11 +78,11 @@ module rx_cal #(
           if (count == CountWidth'(BitCycles - 1)) begin
             count <= '0;
             if (bit_index == 3'd0) begin
-              // Move the threshold above the dark level
-              half      <= 1'b1;
-              state     <= Settle;
+              // Drop below the null to look for data light
+              null_code <= kept;
               range_err <= (kept == 6'd0) || (kept > TopCode);
-              code      <= (kept > TopCode) ? 6'd63 : kept + 6'(StepsAbove);
+              code      <= (kept > StepsBelow) ? kept - StepsBelow : 6'd0;
+              state     <= SettleBelow;
             end else begin
               code      <= kept | (trial_bit >> 1);
               bit_index <= bit_index - 3'd1;
@@ -75,17 +92,40 @@ module rx_cal #(
           end
         end
 
-        Settle: begin
+        SettleBelow: begin
           if (count == CountWidth'(BitCycles - 1)) begin
             count <= '0;
-            state <= Check;
+            state <= CheckBelow;
           end else begin
             count <= count + 1'b1;
           end
         end
 
-        // Flag light seen during calibration
-        Check: begin
+        // Flag a low sample below the null, where the dark level reads high
+        CheckBelow: begin
+          light_seen <= light_seen | ~cmp_sync[1];
+          if (count == CountWidth'(CheckCycles - 1)) begin
+            count <= '0;
+            half  <= 1'b1;
+            code  <= (null_code > TopCode) ? 6'd63 : null_code + 6'(StepsAbove);
+            state <= SettleAbove;
+          end else begin
+            count <= count + 1'b1;
+          end
+        end
+
+        // Move the threshold above the dark level
+        SettleAbove: begin
+          if (count == CountWidth'(BitCycles - 1)) begin
+            count <= '0;
+            state <= CheckAbove;
+          end else begin
+            count <= count + 1'b1;
+          end
+        end
+
+        // Flag a high sample above the dark level
+        CheckAbove: begin
           light_seen <= light_seen | cmp_sync[1];
           if (count == CountWidth'(CheckCycles - 1)) begin
             count <= '0;

@@ -8,6 +8,9 @@ module rx_cal_tb;
   localparam real BitPeriod   = 0.8;
   localparam real SettleDelay = 12.0;
   localparam real LightUa     = 20.0;
+  localparam int  RunCycles   = 80;
+  localparam int  StepsAbove  = 10;
+  localparam int  SearchEnd   = 3 + 2 + 24;
 
   logic       clk;
   logic       rst_n;
@@ -27,6 +30,8 @@ module rx_cal_tb;
   integer failures;
   integer unknown_outputs;
   integer undetected_light;
+  integer light_stop_cases;
+  real    worst_residual_ua;
   integer cases;
 
   rx_cal dut (
@@ -74,7 +79,7 @@ module rx_cal_tb;
     rst_n        = 1'b0;
     #(3 * ClockPeriod);
     rst_n = 1'b1;
-    #(60 * ClockPeriod);
+    #(RunCycles * ClockPeriod);
   endtask
 
   task automatic fail(input string what);
@@ -99,7 +104,12 @@ module rx_cal_tb;
     end
   endtask
 
-  // Light during calibration must be flagged wherever the check can see it
+  // Dark null of an offset, where the threshold lies between -1 and 0 uA
+  function automatic integer dark_null(input real offset);
+    dark_null = $rtoi($floor(32.0 - offset));
+  endfunction
+
+  // Light during calibration must be flagged wherever the checks can see it
   task automatic check_light(input real offset);
     real final_ua;
     run_calibration(offset, 1'b1);
@@ -107,9 +117,35 @@ module rx_cal_tb;
     final_ua = $itor(code) - 32.0 + (half ? 0.5 : 0.0) + offset;
     if (cal_done) begin
       if (final_ua < LightUa) fail("light during calibration not flagged");
-      else undetected_light = undetected_light + 1;
+      undetected_light = undetected_light + 1;
+      $display("MISS light escaped both checks: offset %0.2f uA, null lifted by %0d codes, threshold %0.2f uA",
+               offset, $signed({1'b0, code}) - StepsAbove - dark_null(offset), final_ua);
     end else if (!cal_err) begin
       fail("calibration under light neither done nor flagged");
+    end
+  endtask
+
+  // Light that stops right after the search may lift the threshold by two codes at most
+  task automatic check_light_stop(input real offset);
+    real residual_ua;
+    offset_ua    = offset;
+    threshold_ua = offset;
+    light_on     = 1'b1;
+    clock_on     = 1'b1;
+    rst_n        = 1'b0;
+    #(3 * ClockPeriod);
+    rst_n = 1'b1;
+    #((SearchEnd - 3) * ClockPeriod);
+    light_on = 1'b0;
+    #((RunCycles - SearchEnd + 3) * ClockPeriod);
+    cases            = cases + 1;
+    light_stop_cases = light_stop_cases + 1;
+    residual_ua = $itor(code) - 32.0 + (half ? 0.5 : 0.0) + offset - 10.0;
+    if (cal_done && !cal_err) begin
+      if (residual_ua > worst_residual_ua) worst_residual_ua = residual_ua;
+      if (residual_ua > 2.5) fail("light that stopped after the search lifted the threshold by more than 2.5 uA");
+    end else if (!cal_err) begin
+      fail("calibration after light that stopped neither done nor flagged");
     end
   endtask
 
@@ -118,6 +154,8 @@ module rx_cal_tb;
     failures         = 0;
     unknown_outputs  = 0;
     undetected_light = 0;
+    light_stop_cases = 0;
+    worst_residual_ua = 0.0;
     cases            = 0;
     clock_on         = 1'b0;
     reset_seen       = 1'b0;
@@ -143,9 +181,20 @@ module rx_cal_tb;
     $display("sar bench: dark offsets");
     for (step = -70; step <= 70; step = step + 1) check_dark(0.47 * step);
 
+    // Nulls of 1 and 2, where the code below the null saturates at 0
+    $display("sar bench: nulls of 1 and 2");
+    check_dark(30.4);
+    if (!cal_done || cal_err) $display("  null 1 case failed");
+    check_dark(29.4);
+    if (!cal_done || cal_err) $display("  null 2 case failed");
+
     // Light during calibration
     $display("sar bench: light during calibration");
     for (step = -8; step <= 8; step = step + 1) check_light(0.61 * step);
+
+    // Light that stops right after the search
+    $display("sar bench: light that stops after the search");
+    for (step = -8; step <= 8; step = step + 1) check_light_stop(0.61 * step + 0.3);
 
     // Reset during traffic
     $display("sar bench: reset during traffic");
@@ -169,7 +218,7 @@ module rx_cal_tb;
     #(100 * ClockPeriod);
     if (cal_done || cal_err) fail("outputs moved while the clock was stopped");
     clock_on = 1'b1;
-    #(60 * ClockPeriod);
+    #(RunCycles * ClockPeriod);
     cases = cases + 1;
     if (!cal_done || cal_err) fail("calibration after a stopped clock");
     else if ($itor(code) - 32.0 + 0.5 - 4.2 < 9.5 || $itor(code) - 32.0 + 0.5 - 4.2 > 10.5)
@@ -177,6 +226,8 @@ module rx_cal_tb;
 
     $display("cases = %0d", cases);
     $display("undetected_light = %0d", undetected_light);
+    $display("light_stop_cases = %0d", light_stop_cases);
+    $display("light_stop_residual_ua = %0.2f", worst_residual_ua);
     $display("failures = %0d", failures);
     $display("unknown_outputs = %0d", unknown_outputs);
     $finish;

@@ -90,9 +90,18 @@ On this machine with 8 cores, `signoff run signoff/photon.toml` took 10.6 minute
 
 ## Calibration
 
-After rst_n rises, rx_cal tries each bit of the DAC code from the MSB down, four clock cycles a bit. It keeps a bit while the slicer output stays high with no light, because the threshold is then still below the dark level. The result leaves the threshold between -1 and 0 uA. The logic then adds ten codes and the half-unit source, which places the threshold between 9.5 and 10.5 uA above the dark level, and samples the slicer for 16 cycles. A high sample means that light was present, and cal_err is set. A search that ends at code 0 or above 53 saturates and also sets cal_err. The whole sequence takes 44 cycles (440 ns at 100 MHz).
+After rst_n rises, rx_cal releases its logic two clock edges later and tries each bit of the DAC code from the MSB down, four clock cycles a bit. It keeps a bit while the slicer output stays high with no light, because the threshold is then still below the dark level. The result, the null, leaves the threshold between -1 and 0 uA. The logic then loads the null minus two codes (0 at the least) with half low, waits four cycles and samples the slicer for 16 cycles. Every sample must be high, because the threshold now sits 1 to 3 uA below the dark level, and a low sample means that data light lifted the null. It then adds ten codes to the null and sets the half-unit source, which places the threshold between 9.5 and 10.5 uA above the dark level, waits four cycles and samples the slicer for 16 more cycles. A high sample there means that light was present. Either finding sets cal_err, and so does a null of 0 or above 53, where the code saturates. cal_done rises only after both checks are clean. The whole sequence takes 66 cycles (660 ns at 100 MHz).
 
-You must hold rst_n low for at least 1 us after both supplies are valid, so that the bias nodes of the DAC settle well within 1 mV before the search starts. The threshold bench runs exactly this sequence. The light must be off during calibration. Light that lifts the search result by more than 9.5 codes is not detected by the check (see the design review, case L1).
+| Step | Cycles | Code | half | Slicer must read |
+|---|---|---|---|---|
+| Reset release | 2 | 32 | 0 | |
+| Search, six bits | 24 | trial codes from 32 | 0 | (decides each bit) |
+| Settle below the null | 4 | null - 2 | 0 | |
+| Check below the null | 16 | null - 2 | 0 | high in every sample |
+| Settle above the dark level | 4 | null + 10 | 1 | |
+| Check above the dark level | 16 | null + 10 | 1 | low in every sample |
+
+You must hold rst_n low for at least 1 us after both supplies are valid, so that the bias nodes of the DAC settle well within 1 mV before the search starts. The threshold bench runs exactly this sequence. Keep the light off during calibration. PRBS light during the search is flagged by one of the two checks. Constant light cannot be told from an offset and is caught only by the range check. Light that stops right after the search can still lift the null by up to 2 codes and pass both checks, which leaves the threshold up to 2.5 uA high (design review, case R12c).
 
 The bench's reference current is ideal. On silicon the reference's trim tolerance moves the threshold by ten steps times that tolerance.
 
