@@ -112,6 +112,19 @@ Threshold bench run time on the extracted core
    run a sample now takes about 70 s, and the receiver's whole sign-off 76
    CPU minutes.
 
+Model bench traps
+   Several ngspice and OpenVAF behaviours broke the first model runs, and the
+   model bench now works round each. trrandom type 1 is uniform, so the noise
+   came out at 1/sqrt(3) of the sigma asked for; type 2 is Gaussian. A
+   trrandom source with a delay above zero stayed at zero, and one stopped
+   drawing for the rest of the run when a time point landed close to its
+   breakpoint, so the bench holds the largest step at 23 ps, off the noise
+   grid, and checks the noise source's rms in every tenth of the record. A
+   PWL of a whole PRBS15 period made the run time grow with the square of its
+   length, so the record is read by an XSPICE filesource. The current of a
+   zero-volt branch read as 0 in the compiled model, so the model senses the
+   photocurrent through a 1 kohm resistor.
+
 Layout and extraction
 ---------------------
 
