@@ -99,7 +99,7 @@ crossings: layout
 	$(PYTHON) benches/crossings/table.py $(CROSSINGS_CONFIG) build/crossings doc/crossings.rst
 
 # datasheet curves from runs at the three corners and the last sign-off run
-DATASHEET_BENCHES := ac noise link20
+DATASHEET_BENCHES := ac noise link20 model
 
 datasheet: all
 	@test -f build/signoff/photon/spec/values.csv || { echo "datasheet: run make test first" >&2; exit 1; }

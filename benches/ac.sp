@@ -38,5 +38,10 @@ let peaking_db = 20*log10(zt_peak/zt_low)
 echo "zt_kohm = $&zt_kohm"
 echo "bw_mhz = $&bw_mhz"
 echo "peaking_db = $&peaking_db"
+
+* Write the response for the datasheet
+set wr_vecnames
+set wr_singlescale
+wrdata zt.txt zt
 .endc
 .end

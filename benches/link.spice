@@ -69,5 +69,5 @@ wrdata dout.txt v(dout)
 * Write the slicer input and the calibration for the datasheet
 let slicer_input = v(xrx.xcore.rep_out) - v(xrx.xcore.tia_out)
 wrdata slicer_input.txt slicer_input
-wrdata calibration.txt code_value v(cal_done) v(cal_err)
+wrdata calibration.txt code_value done_value err_value
 .endc

@@ -46,6 +46,12 @@ let vin_rms = sqrt(input_integral[length(input_integral) - 1])
 let in_rms_ua = 1e6*vin_rms/zt_low
 let vin_rms_mv = 1000*vin_rms
 echo "vin_rms_mv = $&vin_rms_mv"
+* Write the input-referred density for the datasheet
+let input_density = sqrt(input_power)/zt_low
+set wr_vecnames
+set wr_singlescale
+wrdata noise.txt input_density
+
 if $pair_offset > 1
   echo "noise: the first pair is not balanced within 1 mV, so no noise figure is given"
 else
