@@ -98,16 +98,11 @@ crossings: layout
 	done
 	$(PYTHON) benches/crossings/table.py $(CROSSINGS_CONFIG) build/crossings doc/crossings.rst
 
-# datasheet curves from runs at the three corners and the last sign-off run
-DATASHEET_BENCHES := ac noise link20 model
-
-datasheet: all
+# datasheet curves from the run folders of the last sign-off run (make test)
+datasheet:
 	@test -f build/signoff/photon/spec/values.csv || { echo "datasheet: run make test first" >&2; exit 1; }
 	@$(PYTHON) -c "import matplotlib" 2>/dev/null || $(PYTHON) -m pip install --quiet --disable-pip-version-check matplotlib
-	@for corner in tt ss_cold ff_hot; do \
-		signoff sim $(CONFIG) $(DATASHEET_BENCHES) --corner $$corner -j 3 --out build/datasheet/$$corner || exit 1; \
-	done
-	$(PYTHON) doc/plots.py build/datasheet build/signoff/photon doc/images
+	$(PYTHON) doc/plots.py build/signoff/photon doc/images
 
 # one transistor-level calibration under PRBS7 light at 20 uA, outside CI
 cal-light: all build/stim/cal_light.inc

@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 # Datasheet curves
-# Generates the datasheet's PNG plots in doc/images (committed) from the runs of
-# make datasheet and the last signoff run of signoff/photon.toml.
+# Generates the datasheet's PNG plots in doc/images (committed) from the run
+# folders of the last signoff run of signoff/photon.toml (make datasheet).
 
 import csv
 import os
@@ -28,7 +28,7 @@ def fail(message):
 def table(path, columns):
     """Numeric columns of a wrdata file with a header line."""
     if not os.path.exists(path):
-        fail(f"{path} is missing; run make datasheet")
+        fail(f"{path} is missing; run make test first")
     with open(path, encoding="ascii") as handle:
         header = handle.readline().split()
         rows = [line.split() for line in handle if line.strip()]
@@ -41,8 +41,8 @@ def table(path, columns):
     return [data[:, index] for index in range(len(columns))]
 
 
-def run_folder(runs, corner, bench):
-    return os.path.join(runs, corner, "spec", bench, corner)
+def run_folder(signoff_run, corner, bench):
+    return os.path.join(signoff_run, "spec", bench, corner)
 
 
 def save(figure, images, name):
@@ -74,7 +74,7 @@ def noise(runs, images):
     for corner in CORNERS:
         path = os.path.join(run_folder(runs, corner, "noise"), "noise.txt")
         frequency, density = table(path, ("frequency", "input_density"))
-        axes.loglog(frequency, density * 1e12, color=COLOURS[corner], label=corner)
+        axes.semilogx(frequency, density * 1e12, color=COLOURS[corner], label=corner)
     axes.set_xlabel("Frequency (Hz)")
     axes.set_ylabel("Input-referred noise (pA/rtHz)")
     axes.grid(True, which="both", alpha=0.3)
@@ -168,9 +168,10 @@ def threshold(signoff_run, images):
 
 
 def main():
-    if len(sys.argv) != 4:
-        fail("usage: plots.py DATASHEET_RUNS SIGNOFF_RUN IMAGES")
-    runs, signoff_run, images = sys.argv[1:]
+    if len(sys.argv) != 3:
+        fail("usage: plots.py SIGNOFF_RUN IMAGES")
+    runs, images = sys.argv[1:]
+    signoff_run = runs
     os.makedirs(images, exist_ok=True)
     transimpedance(runs, images)
     noise(runs, images)

@@ -8,18 +8,11 @@ here. A net that has no wiring capacitor, or a capacitor line that cannot be
 read, is an error.
 """
 
-import re
 import sys
 
+from merge_fingers import value
+
 NETS = ("tia_out", "rep_out", "pd", "rep_in")
-SCALE = {"": 1.0, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
-
-
-def farads(text):
-    match = re.fullmatch(r"([-+0-9.eE]+)([fpnum]?)", text)
-    if not match:
-        raise ValueError(f"not a capacitance: {text}")
-    return float(match.group(1)) * SCALE[match.group(2)]
 
 
 def wiring(path):
@@ -34,13 +27,16 @@ def wiring(path):
                 continue
             if len(words) != 4:
                 sys.exit(f"net_caps: cannot read {line.strip()!r} in {path}")
-            a, b, value = words[1], words[2], farads(words[3]) * 1e15
+            try:
+                a, b, femtofarads = words[1], words[2], value(words[3]) * 1e15
+            except ValueError:
+                sys.exit(f"net_caps: cannot read {line.strip()!r} in {path}")
             for net, other in ((a, b), (b, a)):
                 if net in total:
-                    total[net] += value
+                    total[net] += femtofarads
                     found[net] += 1
                     if other == "vss":
-                        to_vss[net] += value
+                        to_vss[net] += femtofarads
     missing = [net for net in NETS if not found[net]]
     if missing:
         sys.exit(f"net_caps: no wiring capacitor on {', '.join(missing)} in {path}")

@@ -25,12 +25,12 @@ vdda                |           |                         | cmp   | code[5:0], h
 
 ## Results
 
-Every figure below was printed by `signoff run signoff/photon.toml` (the run that `make test` starts) at the corners of the specification (tt: 1.20 V, 27 C; ss_cold: ss, 1.14 V, 0 C, passives wcs; ff_hot: ff, 1.26 V, 85 C, passives bcs), and is the worst value over the corners unless a corner is named. The Netlist column says what was simulated. "Extracted core" means that rx_core (TIA, replica and slicer) comes from its drawn layout with extracted wiring capacitance, while the bias, DAC and gate bias blocks and the standard cells are schematics; signoff's own table says "on the schematic" for these rows because those blocks have no layout. The link eye comes from the link bench's printout in `signoff sim` runs of the same deck (see `doc/extracted.rst`).
+Every figure below was printed by `signoff run signoff/photon.toml` in `make test` on a clean clone, which ended SIGNOFF PASS, at the corners of the specification (tt: 1.20 V, 27 C; ss_cold: ss, 1.14 V, 0 C, passives wcs; ff_hot: ff, 1.26 V, 85 C, passives bcs). Each is the worst value over the corners unless a corner is named. The Netlist column says what was simulated. "Extracted core" means that rx_core (TIA, replica and slicer) comes from its drawn layout with extracted wiring capacitance, while the bias, DAC and gate bias blocks and the standard cells are schematics; signoff's own table says "on the schematic" for these rows because those blocks have no layout. The link eyes are the benches' printouts in the same run. `doc/datasheet.rst` gives every figure at each corner, with its curves.
 
 | Row | Limit | Figure | Worst at | Bench | Netlist |
 |---|---|---|---|---|---|
 | PRBS7 errors at 1.25 Gb/s, 20 uA p-p, after calibration | 0 | 0 (eye 0.86 UI or more) | every corner | link20 | extracted core |
-| PRBS7 errors at 1.25 Gb/s, 200 uA p-p | 0 | 0 | every corner | link200 | extracted core |
+| PRBS7 errors at 1.25 Gb/s, 200 uA p-p | 0 | 0 (eye 0.48 UI or more) | every corner | link200 | extracted core |
 | Transimpedance at 10 MHz | at least 2.0 kohm | 2.52 kohm | ff_hot | ac | extracted core |
 | -3 dB bandwidth | at least 900 MHz | 1271 MHz | ss_cold | ac | extracted core |
 | Input-referred noise to 1 GHz | at most 0.6 uA rms | 0.235 uA rms | ss_cold | noise | extracted core |
@@ -40,15 +40,23 @@ Every figure below was printed by `signoff run signoff/photon.toml` (the run tha
 | Threshold error after calibration, 20 mismatch samples at each corner | at most 1.5 uA | 0.84 uA (60 samples) | ss_cold | threshold | extracted core |
 | Offset before calibration, 20 mismatch samples at each corner (reported) | none | -6.5 to 4.5 uA | | threshold | extracted core |
 | Power while receiving, both supplies | at most 8 mW at tt | 1.12 mW | tt | link20 | extracted core |
-| PRBS7 errors at 1.6 Gb/s, 20 uA p-p (stretch) | 0 | 0 | every corner | link1g6 | extracted core |
+| Calibration done and clean when the data starts, each link bench | 1 | 1 | every corner | link20, link200, link1g6 | extracted core |
+| Model bandwidth against the extracted transistors | at most 15% | 1.3% | ff_hot | model | model against extracted core |
+| PRBS7 errors at 1.6 Gb/s, 20 uA p-p (stretch) | 0 | 0 (eye 0.78 UI or more) | every corner | link1g6 | extracted core |
+| PRBS15 vertical eye opening (stretch) | at least 60% | 86.9% | ff_hot | model | model |
 | Calibration logic testbench failures | 0 | 0 | | sar | RTL in Icarus |
 | Outputs unknown after reset in Icarus | 0 | 0 | | sar | RTL in Icarus |
+| Worst setup slack, slow and fast Liberty, 5% derate | at least 0 ns | 6.81 ns | slow | flow | routed rx_cal |
+| Worst hold slack, slow and fast Liberty, 5% derate | at least 0 ns | 0.112 ns | fast | flow | routed rx_cal |
+| Routing DRC and antenna violations | 0 | 0 | | flow | routed rx_cal |
 
-The core's own sign-off, `signoff run signoff/rx_core.toml`, ends SIGNOFF PASS: no DRC violation, LVS match (52 devices, 8 ports), 177.9 fF of extracted wiring, a transimpedance of 2.52 kohm at ff_hot on the extracted core (ac bench, limit 2.0 kohm), and its planted layout fault caught by LVS. The core is 2147.5 um2.
+The flow bench also runs the sar testbench on the routed gate-level netlist, with 0 failures and 0 unknown outputs.
+
+The core's own sign-off, `signoff run signoff/rx_core.toml`, ends SIGNOFF PASS: no DRC violation, LVS match (52 devices, 8 ports), 177.9 fF of extracted wiring, a transimpedance of 2.52 kohm at ff_hot on the extracted core (ac bench, limit 2.0 kohm), and its planted layout fault caught by LVS. The core is 2147.5 um2. The four planted faults are each caught: a short Rf in the TIA by the transimpedance row, a pole entered in Hz in the model by the model bandwidth row, a missing saturation in rx_cal by the sar bench, and crossed slicer inputs in the layout by LVS.
 
 `doc/extracted.rst` sets the schematic and the extracted core against each other at each corner, and gives the extracted wiring capacitance of tia_out, rep_out, pd and rep_in. `doc/crossings.rst` holds the shortest benches at the crossings of process, supply, temperature and passives that the specification's ranges allow (made by `make crossings`, outside CI); every figure there meets its limit.
 
-Open items are listed in `signoff/pending`, which CI prints after every run: the Verilog-A model, the OpenROAD flow of the calibration logic, the planted faults that belong to those parts, and the check for light during calibration (design review case L1).
+`signoff/pending`, which CI prints after every run, is empty. `doc/failures.rst` keeps three open findings under which every row is still met: the slicer converter's tail sits 43 mV below its units' saturation at ss_cold, the converter's low level sits 63 mV above the first output inverter's NMOS threshold at ff_hot, and the DAC's output carries 22 to 32 fF against the 15 fF aimed for.
 
 ## Layout
 
@@ -68,9 +76,9 @@ Build everything from source and run all that CI runs (the Python tests, then `s
 
     make test
 
-`.ci/run` installs what it needs and runs `make test`. Other targets: `make layout` (GDS, extraction, merged netlist and the wiring capacitance), `make picture`, `make blocks CORNER=ss_cold` (block testbenches) and `make crossings` (the crossing corners, outside CI).
+`.ci/run` installs what it needs and runs `make test`. Other targets: `make layout` (GDS, extraction, merged netlist and the wiring capacitance), `make picture`, `make datasheet` (the datasheet's curves from the last `make test`), `make flow` (the OpenROAD flow alone), `make blocks CORNER=ss_cold` (block testbenches), `make crossings` (the crossing corners, outside CI) and `make cal-light` (one calibration under light, outside CI).
 
-On this machine with 8 cores, `signoff run signoff/photon.toml` took 10.6 minutes of wall time and 75.7 CPU minutes, and `signoff run signoff/rx_core.toml` 10 s. The longest single runs are a link run, about 2.5 minutes, and one threshold mismatch sample, about 70 s; ac, noise, loop and startup take under 10 s each.
+On a clean clone with 8 cores and an empty HOME, the whole of `.ci/run` took 13.5 minutes of wall time, and its two sign-off runs 94.2 CPU minutes (93.9 for `signoff/photon.toml` and 0.4 for `signoff/rx_core.toml`, the figure that `make test` prints). On a 2-core machine they need about 50 minutes. In that run a link run took about 130 s of wall time, one threshold mismatch sample about 70 s, the model bench 45 s a corner, and ac 1 s.
 
 ## Pins
 
@@ -112,6 +120,7 @@ The bench's reference current is ideal. On silicon the reference's trim toleranc
 - `doc/extracted.rst`: schematic against extracted core at each corner, and the extracted wiring capacitance.
 - `doc/crossings.rst`: the crossing corners (generated by `make crossings`).
 - `signoff/rx_core.toml`: the core's layout sign-off (DRC, LVS, extraction, one row on the core alone).
+- `doc/datasheet.rst`: the datasheet, with every figure at each corner and its curves (`make datasheet` redraws them from the last `make test`).
 - `signoff/photon.toml`: the blocks, the benches and the planted faults. `signoff/photon.limits.toml` holds the specification's limits and is a locked copy.
 
 ## Layout of the repository
@@ -125,3 +134,5 @@ The bench's reference current is ideal. On silicon the reference's trim toleranc
 | photon/ | Stimulus writer, PRBS generator and error counter |
 | tests/ | Python tests, the records they read (tests/cases/) and the planted faults (tests/faults/) |
 | layout/ | The core's layout script, its picture script, the finger merge and the wiring capacitance sum |
+| model/ | The Verilog-A behavioural model of the front end |
+| flow/ | The OpenROAD flow configuration, constraints and scripts of rx_cal, and its bench |
