@@ -78,7 +78,7 @@ Build everything from source and run all that CI runs (the Python tests, then `s
 
 `.ci/run` installs what it needs and runs `make test`. Other targets: `make layout` (GDS, extraction, merged netlist and the wiring capacitance), `make picture`, `make datasheet` (the datasheet's curves from the last `make test`), `make flow` (the OpenROAD flow alone), `make blocks CORNER=ss_cold` (block testbenches), `make crossings` (the crossing corners, outside CI) and `make cal-light` (one calibration under light, outside CI).
 
-On a clean clone with 8 cores and an empty HOME, the whole of `.ci/run` took 13.5 minutes of wall time, and its two sign-off runs 94.2 CPU minutes (93.9 for `signoff/photon.toml` and 0.4 for `signoff/rx_core.toml`, the figure that `make test` prints). On a 2-core machine they need about 50 minutes. In that run a link run took about 130 s of wall time, one threshold mismatch sample about 70 s, the model bench 45 s a corner, and ac 1 s.
+On a clean clone with 8 cores and an empty HOME, the whole of `.ci/run` took 13.5 minutes of wall time, and its two sign-off runs 94.2 CPU minutes (93.9 for `signoff/photon.toml` and 0.4 for `signoff/rx_core.toml`, the figure that `make test` prints). A later run of .ci/run on a clean clone, after the datasheet was added, took 14.3 minutes and 100.3 CPU minutes. On a 2-core machine the sign-off runs need about 50 minutes. In that run a link run took about 130 s of wall time, one threshold mismatch sample about 70 s, the model bench 45 s a corner, and ac 1 s.
 
 ## Pins
 
