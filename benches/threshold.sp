@@ -15,9 +15,9 @@ rvddd vddd_pin vddd 0.5
 vrst rst_src 0 pwl(0 0 2u 0 2.0001u {vddd})
 rrst rst_src rst_n 1k
 
-* Clock the logic into reset at the start, then only from 50 ns before reset is released
-* until calibration is done, stopping in the low phase. During reset the clock moves only
-* the synchroniser, and its edges cost most of the run time.
+* Run the clock for the first 50 ns, then only from 50 ns before reset is released until
+* calibration is done, stopping in the low phase. Reset holds every register, so the edges
+* in between would change nothing and cost most of the run time.
 vclk clock_free 0 pulse(0 {vddd} 5n 100p 100p 4.9n 10n)
 bclk clk_src 0 v = (time < 50n || (time > 1.95u && time < 2.702u)) ? v(clock_free) : 0
 rclk clk_src clk 200

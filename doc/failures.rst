@@ -107,8 +107,8 @@ Threshold bench run time on the extracted core
    250 s with the clock running through reset and 124 s with a clock that
    runs only for the first 50 ns (to reset the logic) and from 50 ns before
    reset is released until calibration ends, with the same calibration code
-   and threshold (error 0.262 uA both ways). The clock edges during reset
-   moved only the synchroniser but set the simulator's step. In the sign-off
+   and threshold (error 0.262 uA both ways). Reset holds every register, so
+   the clock edges during reset changed nothing but set the simulator's step. In the sign-off
    run a sample now takes about 70 s, and the receiver's whole sign-off 76
    CPU minutes.
 

@@ -140,8 +140,8 @@ def calibration(runs, images):
 
 
 # Threshold error of every mismatch sample
-def threshold(signoff_run, images):
-    path = os.path.join(signoff_run, "spec", "values.csv")
+def threshold(runs, images):
+    path = os.path.join(runs, "spec", "values.csv")
     if not os.path.exists(path):
         fail(f"{path} is missing; run make test first")
     errors = {corner: [] for corner in CORNERS}
@@ -171,14 +171,13 @@ def main():
     if len(sys.argv) != 3:
         fail("usage: plots.py SIGNOFF_RUN IMAGES")
     runs, images = sys.argv[1:]
-    signoff_run = runs
     os.makedirs(images, exist_ok=True)
     transimpedance(runs, images)
     noise(runs, images)
     eye(runs, images)
     model_eye(runs, images)
     calibration(runs, images)
-    threshold(signoff_run, images)
+    threshold(runs, images)
 
 
 if __name__ == "__main__":

@@ -71,7 +71,8 @@ module rx_cal_tb;
     if (reset_seen && ((^{code, half, cal_done, cal_err}) === 1'bx)) unknown_outputs = unknown_outputs + 1;
   end
 
-  task automatic run_calibration(input real offset, input logic light);
+  // Calibrate once; light_cycles > 0 turns the light off that many cycles after reset
+  task automatic run_calibration(input real offset, input logic light, input int light_cycles = 0);
     offset_ua    = offset;
     threshold_ua = offset;
     light_on     = light;
@@ -79,7 +80,13 @@ module rx_cal_tb;
     rst_n        = 1'b0;
     #(3 * ClockPeriod);
     rst_n = 1'b1;
-    #(RunCycles * ClockPeriod);
+    if (light_cycles > 0) begin
+      #(light_cycles * ClockPeriod);
+      light_on = 1'b0;
+      #((RunCycles - light_cycles) * ClockPeriod);
+    end else begin
+      #(RunCycles * ClockPeriod);
+    end
   endtask
 
   task automatic fail(input string what);
@@ -128,16 +135,7 @@ module rx_cal_tb;
   // Light that stops right after the search may lift the threshold by two codes at most
   task automatic check_light_stop(input real offset);
     real residual_ua;
-    offset_ua    = offset;
-    threshold_ua = offset;
-    light_on     = 1'b1;
-    clock_on     = 1'b1;
-    rst_n        = 1'b0;
-    #(3 * ClockPeriod);
-    rst_n = 1'b1;
-    #((SearchEnd - 3) * ClockPeriod);
-    light_on = 1'b0;
-    #((RunCycles - SearchEnd + 3) * ClockPeriod);
+    run_calibration(offset, 1'b1, SearchEnd - 3);
     cases            = cases + 1;
     light_stop_cases = light_stop_cases + 1;
     residual_ua = $itor(code) - 32.0 + (half ? 0.5 : 0.0) + offset - 10.0;
