@@ -1,8 +1,14 @@
 * Calibration logic in co-simulation
 
-* Drive the logic's inputs through threshold bridges at mid supply
-abridge_in [clk rst_n cmp] [logic_clk logic_rst_n logic_cmp] bridge_in
-.model bridge_in adc_bridge in_low=0.6 in_high=0.6 rise_delay=10p fall_delay=10p
+* Drive the logic's inputs through threshold bridges at half the logic supply
+* The clock and the capture flop's Q take the same input delay, as they would
+* with the flop on the logic's clock tree. The logic then samples Q one cycle
+* after the flop took it, with the flop's clock-to-Q as hold margin.
+abridge_in [clk rst_n capture_q] [logic_clk logic_rst_n logic_cmp] bridge_in
+.model bridge_in adc_bridge in_low={vddd/2} in_high={vddd/2} rise_delay=100p fall_delay=100p
+
+* Load the capture flop's Q with the logic's input pin
+cpin_cmp capture_q 0 3f
 
 acal [logic_clk logic_rst_n logic_cmp]
 + [logic_code5 logic_code4 logic_code3 logic_code2 logic_code1 logic_code0 logic_half logic_done logic_err]

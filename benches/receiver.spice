@@ -23,7 +23,7 @@ xpd pd vdda photodiode
 
 * receiver
 xrx pd ibias vg_code0 vg_code1 vg_code2 vg_code3 code0 code1 code2 code3 code4 code5 half
-+ clk cmp dout vdda vddd 0 rx_analog
++ clk cmp capture_q dout vdda vddd 0 rx_analog
 
 * load of the dout pin
 cdout dout 0 50f

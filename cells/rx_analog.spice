@@ -9,9 +9,10 @@
 .param wire_code = 5f
 .param wire_out = 10f
 .param wire_dout = 20f
+.param wire_capture = 10f
 
 .subckt rx_analog pd ibias vg_code0 vg_code1 vg_code2 vg_code3
-+ code0 code1 code2 code3 code4 code5 half clk cmp dout vdda vddd vss
++ code0 code1 code2 code3 code4 code5 half clk cmp capture_q dout vdda vddd vss
 
 * analog blocks
 xcore pd rep_in vg cmp ntail vdda vddd vss rx_core
@@ -28,7 +29,7 @@ xbuf4 dac4 code4 vddd vss sg13g2_buf_1
 xbuf5 dac5 code5 vddd vss sg13g2_buf_1
 xbufh dac_half half vddd vss sg13g2_buf_1
 
-* slicer output loads: capture flop and output buffer
+* slicer output loads: capture flop for rx_cal and output buffer
 xcapture capture_q capture_qn clk cmp vddd vddd vss sg13g2_dfrbp_1
 xdriver dout cmp vddd vss sg13g2_buf_4
 
@@ -48,5 +49,6 @@ cw_dac5 dac5 vss {wire_code}
 cw_dach dac_half vss {wire_code}
 cw_cmp cmp vss {wire_out}
 cw_dout dout vss {wire_dout}
+cw_capture capture_q vss {wire_capture}
 
 .ends rx_analog

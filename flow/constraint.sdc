@@ -18,11 +18,12 @@ set outputs [get_ports {code[*] half cal_done cal_err}]
 set_driving_cell -lib_cell sg13g2_buf_4 -pin X [concat [get_ports clk] $inputs]
 set_load 0.01 $outputs
 
-# Give every port 2 ns outside the block. cmp comes from the slicer at any
-# time and only reaches the first synchroniser stage, so its budget just keeps
-# that wire short. rst_n is released long after the supplies settle, but its
-# recovery check still needs a bound. code and half drive the DAC's input
-# buffers, and cal_done and cal_err an output pad, which need the 2 ns.
+# Give every port 2 ns outside the block. cmp is the Q of the capture flop
+# beside the slicer, launched on clk, so it is timed as a synchronous input
+# into the second synchroniser stage. rst_n is released long after the
+# supplies settle, but its recovery check still needs a bound. code and half
+# drive the DAC's input buffers, and cal_done and cal_err an output pad, which
+# need the 2 ns.
 set outside [at_mean_arrival clk]
 set_input_delay {*}$outside -max 2.0 $inputs
 set_input_delay {*}$outside -min 0.0 $inputs

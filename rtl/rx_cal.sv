@@ -33,7 +33,7 @@ module rx_cal #(
   state_t                state;
   logic [1:0]            reset_sync;
   logic                  run_n;
-  logic [1:0]            cmp_sync;
+  logic                  cmp_sync;
   logic [2:0]            bit_index;
   logic [CountWidth-1:0] count;
   logic                  range_err;
@@ -53,14 +53,16 @@ module rx_cal #(
   assign run_n = reset_sync[1];
 
   // Synchronise the slicer output
+  // The capture flop beside the slicer is the first synchroniser stage and
+  // this register the second.
   always_ff @(posedge clk or negedge run_n) begin
-    if (!run_n) cmp_sync <= 2'b00;
-    else        cmp_sync <= {cmp_sync[0], cmp};
+    if (!run_n) cmp_sync <= 1'b0;
+    else        cmp_sync <= cmp;
   end
 
   // Keep the trial bit while the threshold is still below the dark level
   assign trial_bit = 6'b1 << bit_index;
-  assign kept      = cmp_sync[1] ? code : (code & ~trial_bit);
+  assign kept      = cmp_sync ? code : (code & ~trial_bit);
 
   always_ff @(posedge clk or negedge run_n) begin
     if (!run_n) begin
@@ -103,8 +105,9 @@ module rx_cal #(
 
         // Flag a low sample below the null, where the dark level reads high
         CheckBelow: begin
-          light_seen <= light_seen | ~cmp_sync[1];
+          light_seen <= light_seen | ~cmp_sync;
           if (count == CountWidth'(CheckCycles - 1)) begin
+            // Move the threshold above the dark level
             count <= '0;
             half  <= 1'b1;
             code  <= (null_code > TopCode) ? 6'd63 : null_code + 6'(StepsAbove);
@@ -114,7 +117,6 @@ module rx_cal #(
           end
         end
 
-        // Move the threshold above the dark level
         SettleAbove: begin
           if (count == CountWidth'(BitCycles - 1)) begin
             count <= '0;
@@ -126,11 +128,11 @@ module rx_cal #(
 
         // Flag a high sample above the dark level
         CheckAbove: begin
-          light_seen <= light_seen | cmp_sync[1];
+          light_seen <= light_seen | cmp_sync;
           if (count == CountWidth'(CheckCycles - 1)) begin
             count <= '0;
-            if (range_err || light_seen || cmp_sync[1]) state <= Failed;
-            else                                        state <= Done;
+            if (range_err || light_seen || cmp_sync) state <= Failed;
+            else                                     state <= Done;
           end else begin
             count <= count + 1'b1;
           end

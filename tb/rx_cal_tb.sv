@@ -4,16 +4,18 @@
 
 module rx_cal_tb;
 
-  localparam real ClockPeriod = 10.0;
-  localparam real BitPeriod   = 0.8;
-  localparam real SettleDelay = 12.0;
-  localparam real LightUa     = 20.0;
-  localparam int  RunCycles   = 80;
-  localparam int  StepsAbove  = 10;
-  localparam int  SearchEnd   = 3 + 2 + 24;
+  localparam real ClockPeriod  = 10.0;
+  localparam real BitPeriod    = 0.8;
+  localparam real SettleDelay  = 12.0;
+  localparam real CaptureDelay = 0.3;
+  localparam real LightUa      = 20.0;
+  localparam int  RunCycles    = 80;
+  localparam int  StepsAbove   = 10;
+  localparam int  SearchEnd    = 3 + 2 + 24;
 
   logic       clk;
   logic       rst_n;
+  logic       slicer_out;
   logic       cmp;
   logic [5:0] code;
   logic       half;
@@ -64,7 +66,10 @@ module rx_cal_tb;
     threshold_ua = $itor(code) - 32.0 + (half ? 0.5 : 0.0) + offset_ua;
   end
 
-  always @(photo_ua or threshold_ua) cmp = (photo_ua > threshold_ua);
+  always @(photo_ua or threshold_ua) slicer_out = (photo_ua > threshold_ua);
+
+  // Capture flop beside the slicer, which feeds the logic
+  always @(posedge clk) cmp <= #(CaptureDelay) slicer_out;
 
   // Count unknown outputs at every clock edge once reset has been asserted
   always @(clk) begin
