@@ -148,17 +148,51 @@ def test_read_results_needs_every_name():
         bench.read_results(log, ["dark_v", "rise"])
 
 
-def test_pair_nodes_of_flat_and_hierarchical_cores(tmp_path):
-    flat = tmp_path / "flat.spice"
-    flat.write_text(".subckt rx_core pd rep_in vg out ntail vdda vddd vss\n"
-                    "X1 xslicer_n1p tia_out xslicer_t1 vss sg13_lv_nmos w=8u l=0.15u\n"
-                    "X2 xslicer_n1m rep_out xslicer_t1 vss sg13_lv_nmos w=8u l=0.15u\n.ends\n")
-    hierarchical = tmp_path / "hierarchical.spice"
-    hierarchical.write_text(".subckt rx_core pd rep_in vg out ntail vdda vddd vss\n"
-                            "xslicer rep_out tia_out out ntail vdda vddd vss slicer\n.ends rx_core\n")
-    neither = tmp_path / "neither.spice"
-    neither.write_text(".subckt rx_core pd rep_in vg out ntail vdda vddd vss\n.ends\n")
-    assert bench.pair_nodes(str(flat)) == ("xrx.xcore.xslicer_n1p", "xrx.xcore.xslicer_n1m")
-    assert bench.pair_nodes(str(hierarchical)) == ("xrx.xcore.xslicer.n1p", "xrx.xcore.xslicer.n1m")
+def test_read_table_keeps_the_samples_asked_for(tmp_path):
+    text = " time vin\n 0 1\n 1e-9 2\n 2e-9 3\n 3e-9 4\n 3e-9 4\n"
+    times, values = bench.read_table(write(tmp_path, text), ["vin"], samples=4)
+    assert times == [0, 1e-9, 2e-9, 3e-9]
+    assert values == [1, 2, 3, 4]
     with pytest.raises(bench.MeasurementError):
-        bench.pair_nodes(str(neither))
+        bench.read_table(write(tmp_path, text), ["vin"])
+    with pytest.raises(bench.MeasurementError):
+        bench.read_table(write(tmp_path, text), ["vin"], samples=6)
+
+
+FLAT = """.subckt rx_core pd rep_in vg out ntail vdda vddd vss
+X1 xslicer_n1p tia_out xslicer_t1 vss sg13_lv_nmos w=8u l=0.15u
+X2 xslicer_n1m rep_out xslicer_t1 vss sg13_lv_nmos w=8u l=0.15u
+X3 xslicer_limp xslicer_n1m xslicer_t2 vss sg13_lv_nmos w=8u l=0.15u
+X4 xslicer_limm xslicer_n1p xslicer_t2 vss sg13_lv_nmos w=8u l=0.15u
+.ends
+"""
+
+HIERARCHICAL = """.subckt slicer inp inn out ntail vdda vddd vss
+XM1 n1m inp t1 vss sg13_lv_nmos w=8u l=0.15u
+XM2 n1p inn t1 vss sg13_lv_nmos w=8u l=0.15u
+XM3 limm n1p t2 vss sg13_lv_nmos w=8u l=0.15u
+XM4 limp n1m t2 vss sg13_lv_nmos w=8u l=0.15u
+.ends slicer
+.subckt rx_core pd rep_in vg out ntail vdda vddd vss
+xslicer rep_out tia_out out ntail vdda vddd vss slicer
+.ends rx_core
+"""
+
+
+def test_slicer_nodes_of_flat_and_hierarchical_cores():
+    flat = bench.slicer_nodes(FLAT)
+    hierarchical = bench.slicer_nodes(HIERARCHICAL)
+    assert (flat["n1p"], flat["limm"]) == ("xrx.xcore.xslicer_n1p", "xrx.xcore.xslicer_limm")
+    assert (hierarchical["n1m"], hierarchical["limp"]) == ("xrx.xcore.xslicer.n1m", "xrx.xcore.xslicer.limp")
+    assert bench.is_flat(flat) and not bench.is_flat(hierarchical)
+
+
+@pytest.mark.parametrize("text", [
+    FLAT.replace("xslicer_limp", "xslicer_n2p"),
+    HIERARCHICAL.replace("limm", "n2m"),
+    HIERARCHICAL.split(".subckt rx_core")[0],
+    ".subckt rx_core pd rep_in vg out ntail vdda vddd vss\n.ends\n",
+])
+def test_slicer_nodes_fail_when_a_node_is_missing(text):
+    with pytest.raises(bench.MeasurementError):
+        bench.slicer_nodes(text)
