@@ -1,4 +1,4 @@
-"""Loop gain of the TIA and the replica by Tian's method.
+"""Loop gain of the TIA and the replica by Middlebrook's double injection.
 
 The feedback inverters are found in whatever netlist signoff hands over
 ($SIGNOFF_NETLIST): a PMOS and an NMOS with a common gate and drain, with
@@ -111,7 +111,7 @@ def feedback_elements(body, node_in, node_out):
 
 
 def probed(body, node_in, node_out):
-    """Body with the feedback moved to a new node and Tian's probe between it and the output."""
+    """Body with the feedback moved to a new node and both injection probes between it and the output."""
     moved = set(feedback_elements(body, node_in, node_out))
     result = []
     for line in body:
@@ -178,7 +178,7 @@ def write_cells(path, subckts):
 
 def write_deck(path, header, cells, prefix, output):
     includes = "\n".join(f".include {name}" for name in [header, STDCELLS, cells, TOP] + HARNESS)
-    deck = f"""* Loop gain by Tian's method
+    deck = f"""* Loop gain by Middlebrook's double injection
 {includes}
 .param loop_vac=0 loop_iac=0 cal_code=42 cal_half=1
 vvdda vdda 0 {{vdd}}
@@ -198,6 +198,7 @@ reset
 ac {SWEEP}
 let i_forward = -i(v.{prefix}.vloop_probe)
 let i_return = 1 - i_forward
+* Combine the voltage and current ratios by Middlebrook's formula
 let gain_v = -ac1.v_return/ac1.v_forward
 let gain_i = i_return/i_forward
 let loop = (gain_v*gain_i - 1)/(gain_v + gain_i + 2)
