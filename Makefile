@@ -21,7 +21,8 @@ $(RTL)/rx_cal_cosim.vvp: rtl/rx_cal.sv rtl/rx_cal_cosim.sv
 	iverilog -g2012 -o $@ $^
 
 # photocurrent records of the link benches
-stimulus: $(STIM)/link20.inc $(STIM)/link200.inc $(STIM)/link1g6.inc
+stimulus: $(STIM)/link20.inc $(STIM)/link200.inc $(STIM)/link1g6.inc \
+	$(STIM)/link12.inc $(STIM)/link1m.inc $(STIM)/link2g5.inc
 
 $(STIM)/link20.inc: $(PHOTON) Makefile
 	$(PYTHON) -m photon.stimulus $@ --rate-gbps 1.25 --amplitude-ua 20 --start-ns 760
@@ -31,6 +32,15 @@ $(STIM)/link200.inc: $(PHOTON) Makefile
 
 $(STIM)/link1g6.inc: $(PHOTON) Makefile
 	$(PYTHON) -m photon.stimulus $@ --rate-gbps 1.6 --amplitude-ua 20 --start-ns 760
+
+$(STIM)/link12.inc: $(PHOTON) Makefile
+	$(PYTHON) -m photon.stimulus $@ --rate-gbps 1.25 --amplitude-ua 12 --start-ns 760
+
+$(STIM)/link1m.inc: $(PHOTON) Makefile
+	$(PYTHON) -m photon.stimulus $@ --rate-gbps 1.25 --amplitude-ua 1000 --start-ns 760
+
+$(STIM)/link2g5.inc: $(PHOTON) Makefile
+	$(PYTHON) -m photon.stimulus $@ --rate-gbps 2.5 --amplitude-ua 20 --start-ns 760
 
 # receiver core layout and its extracted netlist with parallel fingers merged
 layout: $(GDS) build/extracted/rx_core_merged.spice

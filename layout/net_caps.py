@@ -12,7 +12,8 @@ import sys
 
 from merge_fingers import value
 
-NETS = ("tia_out", "rep_out", "pd", "rep_in")
+NETS = ("tia_out", "rep_out", "pd", "rep_in", "xslicer_n1p", "xslicer_n1m", "xslicer_a1p", "xslicer_a1m",
+        "xslicer_a2p", "xslicer_a2m", "xslicer_limp", "xslicer_limm", "xslicer_conv")
 
 
 def wiring(path):
@@ -49,7 +50,7 @@ def main():
     total, to_vss = wiring(sys.argv[1])
     print(f"wiring capacitance of {sys.argv[1]} (fF): net, total, to vss, to other nets")
     for net in NETS:
-        print(f"  {net:8s} {total[net]:6.1f} {to_vss[net]:6.1f} {total[net] - to_vss[net]:6.1f}")
+        print(f"  {net:13s} {total[net]:6.1f} {to_vss[net]:6.1f} {total[net] - to_vss[net]:6.1f}")
 
 
 if __name__ == "__main__":

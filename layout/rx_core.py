@@ -87,9 +87,13 @@ def label(name, text, x, y, width=0.3):
     top.shapes(layer(name, "label")).insert(db.Text(text, db.Trans(units(x), units(y))))
 
 
-def pcell(name, params, x, y, rotation=0, mirror=False):
+def pcell(name, params, x, y, rotation=0, mirror=False, flip=False):
+    """Places a kit PCell. A flipped cell is mirrored left to right within its own outline."""
     cell = layout.create_cell(name, "SG13_dev", params)
     trans = db.Trans(rotation, mirror, units(x), units(y))
+    if flip:
+        outline = cell.bbox()
+        trans = db.Trans(2, True, units(x) + outline.left + outline.right, units(y))
     top.insert(db.CellInstArray(cell.cell_index(), trans))
     return cell, trans
 
@@ -105,13 +109,14 @@ def shapes_of(cell, trans, name):
 class Mos:
     """A kit transistor with its gate strap below and its drain bus and source rail above.
 
-    Even contact strips are sources and odd strips drains, as the PCell draws them.
+    Even contact strips are sources and odd strips drains, as the PCell draws them,
+    and the other way round in a flipped device of one finger.
     The gate strap is a poly bar under the fingers with a Metal1 bar on its contacts.
     Drains rise to a Metal2 bus, sources to a Metal1 rail above it.
     """
 
-    def __init__(self, kind, w, l, ng, x, y, dummy=False):
-        self.cell, self.trans = pcell(kind, {"w": f"{w}u", "l": f"{l}u", "ng": str(ng)}, x, y)
+    def __init__(self, kind, w, l, ng, x, y, dummy=False, flip=False):
+        self.cell, self.trans = pcell(kind, {"w": f"{w}u", "l": f"{l}u", "ng": str(ng)}, x, y, flip=flip)
         self.finger = w / ng
         self.strips = [b for b in shapes_of(self.cell, self.trans, "Metal1")]
         self.gates = shapes_of(self.cell, self.trans, "GatPoly")
@@ -138,8 +143,9 @@ class Mos:
         # drain bus and source rail
         self.drain_y = active_top + 0.345
         self.source_y = active_top + 0.86
-        drains = self.strips[1::2]
-        sources = self.strips if dummy else self.strips[0::2]
+        odd, even = self.strips[1::2], self.strips[0::2]
+        drains = even if flip else odd
+        sources = self.strips if dummy else (odd if flip else even)
         if not dummy:
             for strip in drains:
                 box("Metal1", strip[0], active_top - 0.1, strip[2], self.drain_y)
@@ -331,249 +337,353 @@ def draw_dummy_cap(x_right, y_track, vdda_point):
 
 
 
+def centroid_row(w, l, ng, x, y, pitch, rail_y, gap=0.4):
+    """Dummy, A, B, B, A, dummy. Returns the row; A and B share one source rail.
+
+    A1 and B2 are flipped, so that A1 and B1 face each other with their sources and
+    both B drains sit side by side in the middle. The dummies stand gap further out,
+    away from the A drains that face them.
+    """
+    places = [x - gap, x + pitch, x + 2 * pitch, x + 3 * pitch, x + 4 * pitch, x + 5 * pitch + gap]
+    row = [Mos("nmos", w, l, ng, place, y, dummy=index in (0, 5), flip=index in (1, 3))
+           for index, place in enumerate(places)]
+    a1, a2 = row[1], row[4]
+    box("Metal1", a1.source_x[0], a1.source_y - 0.14, a2.source_x[1], a1.source_y + 0.14)
+
+    # Tie each dummy down to the vss rail through its first strip
+    for dummy in (row[0], row[5]):
+        first = dummy.strips[0]
+        box("Metal1", first[0], rail_y, first[2], a1.gate_y)
+    return row
+
+
+def gate_drop(device, track_y):
+    """Drops a gate on Metal2 from under its fingers to a Metal3 track below. Returns its x."""
+    x = sum(device.gate_x) / 2
+    via(1, x, device.gate_y)
+    wire("Metal2", x, device.gate_y, x, track_y, 0.4)
+    via(2, x, track_y)
+    return x
+
+
+def centroid_gates(row, upper_y, lower_y):
+    """Drops the A gates to upper_y and the B gates to lower_y. Returns their x."""
+    gates_a = [gate_drop(device, upper_y) for device in (row[1], row[4])]
+    gates_b = [gate_drop(device, lower_y) for device in (row[2], row[3])]
+    return gates_a, gates_b
+
+
+def bank(lefts, lengths, y):
+    """Abutted rppd strips, w=1u, with pSD and EXTBlock filled across them."""
+    strips = [Resistor(1, length, x, y) for x, length in zip(lefts, lengths)]
+
+    # Fill pSD and EXTBlock across the bank, because the PCell narrows both at the heads
+    # and abutted strips would leave 40 nm notches there.
+    for index, strip in enumerate(strips):
+        left = strip.box[0] + (0.02 if index == 0 else 0)
+        right = strip.box[2] - (0.02 if index == len(strips) - 1 else 0)
+        for name in ("pSD", "EXTBlock"):
+            box(name, left, y, right, strip.box[3])
+    return strips
+
+
 def draw_slicer(x0, y0):
     """Draws the slicer with its lower left corner at x0, y0 and returns its terminals.
 
     A terminal is (metal, (x, y)) on the outline and a rail is (metal, (x1, y1, x2, y2)).
     The outline itself is (x1, y1, x2, y2).
     """
-    width, height = 26.4, 25.15
+    tail_x = x0 + 29.6
+    width = tail_x - x0 + 14.8
+    row_y, stage_row_y = y0 + 2.4, y0 + 4.8
+    upper_y, lower_y = y0 + 1.6, y0 + 0.9
+    stage_upper_y, stage_lower_y = y0 + 4.0, y0 + 2.6
+
+    # Place the loads in three banks over their pairs
+    first_bank = bank([x0 + 1.08 + 1.4 * index for index in range(5)], [18, 15.2, 18, 18, 18], y0 + 7.9)
+    second_bank = bank([x0 + 11.36 + 1.4 * index for index in range(4)], [17] * 4, y0 + 8.0)
+    third_bank = bank([x0 + 17.56 + 1.4 * index for index in range(8)], [17] * 8, y0 + 8.0)
+    tail_resistor, r2, r1 = first_bank[1], first_bank[2], first_bank[3]
+    loads = {"a1p": second_bank[1], "a1m": second_bank[2], "a2m": third_bank[1], "a2p": third_bank[2],
+             "limp": third_bank[5], "limm": third_bank[6]}
+    dummies = [first_bank[0], first_bank[4], second_bank[0], second_bank[3]] + [third_bank[i] for i in (0, 3, 4, 7)]
+    height = round(max(strip.box[3] for strip in first_bank) - y0 + 0.83, 2)
 
     # Place the supply rails and the substrate tap
     box("Metal1", x0, y0, x0 + width, y0 + 0.5)
     substrate_tap(x0 + 0.3, y0 + 0.1, x0 + width - 0.3, y0 + 0.4)
     box("Metal1", x0, y0 + height - 0.5, x0 + width, y0 + height)
 
-    # Place the bank as R3, dummy, R1, R2, dummy, R4, R5, dummy
-    bank_y = y0 + 7.9
-    strips = [Resistor(1, 15.2, x0 + 1.4 * index, bank_y) for index in range(8)]
-    tail_resistor, r1, r2, r4, r5 = strips[0], strips[2], strips[3], strips[5], strips[6]
-    dummies = [strips[1], strips[4], strips[7]]
-
-    # Fill pSD and EXTBlock across the bank, because the PCell narrows both at the heads
-    # and abutted strips would leave 40 nm notches there.
-    for name in ("pSD", "EXTBlock"):
-        box(name, x0 + 0.02, bank_y, x0 + 11.18, bank_y + 16.42)
-    bottom_y, top_y = r1.heads[0][1], r1.heads[1][1]
-
     # Tie the loads and the bank dummies to vdda
-    for strip in [r1, r2, r4, r5] + dummies:
+    for strip in [r1, r2] + list(loads.values()) + dummies:
         head = strip.head_boxes[1]
         box("Metal1", head[0], head[3] - 0.1, head[2], y0 + height - 0.4)
     for strip in dummies:
-        x = strip.heads[0][0]
-        via(1, x, bottom_y)
-        via(1, x, top_y)
-        wire("Metal2", x, bottom_y, x, top_y, 0.3)
+        (x, bottom), (_, top) = strip.heads
+        via(1, x, bottom)
+        via(1, x, top)
+        wire("Metal2", x, bottom, x, top, 0.3)
 
     # Tie the tail resistor's top end to vss down the left edge
     strap_x = x0 + 0.45
-    via(1, strap_x, top_y)
+    tail_top = tail_resistor.heads[1]
+    stack(1, 3, *tail_top)
+    wire("Metal3", strap_x, tail_top[1], tail_top[0], tail_top[1], 0.3)
+    stack(1, 3, strap_x, tail_top[1])
     via(1, strap_x, y0 + 0.25)
-    wire("Metal2", strap_x, y0 + 0.25, strap_x, top_y, 0.3)
+    wire("Metal2", strap_x, y0 + 0.25, strap_x, tail_top[1], 0.3)
 
     # Place the first pair as dummy, A, B, B, A, dummy
-    row_y = y0 + 2.4
-    pair_x = r2.heads[0][0] - 3.28
-    row = [Mos("nmos", 4, 0.15, 1, pair_x + 1.04 * index, row_y, dummy=index in (0, 5)) for index in range(6)]
-    a1, b1, b2, a2 = row[1:5]
-    gate_y, drain_y, source_y = a1.gate_y, a1.drain_y, a1.source_y
-    box("Metal1", a1.source_x[0], source_y - 0.14, a2.source_x[1], source_y + 0.14)
-    for dummy in (row[0], row[5]):
-        first = dummy.strips[0]
-        box("Metal1", first[0], y0 + 0.4, first[2], gate_y)
-
-    # Place the second pair beside it
-    m3 = Mos("nmos", 8, 0.15, 2, x0 + 7.86, row_y)
-    m4 = Mos("nmos", 8, 0.15, 2, x0 + 9.43, row_y)
-    box("Metal1", m3.source_x[0], source_y - 0.14, x0 + 11.15, source_y + 0.14)
-
-    # Widen the rail's end under the t2 via, so that its pad leaves no notch at the last strip
-    box("Metal1", m4.source_x[1] - 0.16, source_y - 0.16, x0 + 11.15, source_y + 0.16)
+    first = centroid_row(4, 0.15, 1, x0 + 1.3, row_y, 1.04, y0 + 0.4)
+    a1, b1, b2, a2 = first[1:5]
+    drain_y = a1.drain_y
 
     # Route both inputs at equal length to their gates
-    upper_y, lower_y = y0 + 1.6, y0 + 0.9
-    gates_a = [sum(device.gate_x) / 2 for device in (a1, a2)]
-    gates_b = [sum(device.gate_x) / 2 for device in (b1, b2)]
-    for x in gates_a:
-        via(1, x, gate_y)
-        wire("Metal2", x, gate_y, x, upper_y, 0.4)
-        via(2, x, upper_y)
-    for x in gates_b:
-        via(1, x, gate_y)
-        wire("Metal2", x, gate_y, x, lower_y, 0.4)
-        via(2, x, lower_y)
-    length_b = gates_b[1] - x0 + 2 * (gate_y - lower_y)
-    end_a = x0 + length_b - 2 * (gate_y - upper_y)
-    wire("Metal3", x0 + 0.15, upper_y, end_a, upper_y, 0.3)
-    wire("Metal3", x0 + 0.15, lower_y, gates_b[1], lower_y, 0.3)
+    gates_a, gates_b = centroid_gates(first, upper_y, lower_y)
+    drop_a, drop_b = a1.gate_y - upper_y, a1.gate_y - lower_y
+    length = max(gates_a[1] + 2 * drop_a, gates_b[1] + 2 * drop_b)
+    wire("Metal3", x0 + 0.15, upper_y, length - 2 * drop_a, upper_y, 0.3)
+    wire("Metal3", x0 + 0.15, lower_y, length - 2 * drop_b, lower_y, 0.3)
 
-    # Join the tail resistor to the first pair's sources
-    channel_y = row[0].top + 0.32
-    box("Metal1", a1.source_x[0], source_y, a1.source_x[0] + 0.3, channel_y + 0.13)
-    box("Metal1", tail_resistor.box[0] + 0.6, channel_y - 0.13, a1.source_x[0] + 0.3, channel_y + 0.13)
-    box("Metal1", tail_resistor.box[0] + 0.6, channel_y - 0.13, tail_resistor.box[0] + 0.9, bottom_y)
+    # Raise t1 from the source rail to the tail resistor
+    t1_x = tail_resistor.heads[0][0]
+    box("Metal1", t1_x - 0.15, a1.source_y, t1_x + 0.15, tail_resistor.heads[0][1])
 
-    # Route n1m from the outer drains to R1 and the XM4 gate
-    drain_a1, drain_a2 = sum(a1.drain_x) / 2, sum(a2.drain_x) / 2
-    via(2, drain_a1, drain_y)
-    via(2, drain_a2, drain_y)
-    wire("Metal3", drain_a1, drain_y, drain_a2, drain_y, 0.3)
-    r1_x = r1.heads[0][0]
-    wire("Metal3", r1_x, drain_y, r1_x, bottom_y, 0.3)
-    stack(1, 3, r1_x, bottom_y)
-    gate_m4 = sum(m4.gate_x) / 2
-    cross_y = row_y + 1.5
-    wire("Metal3", drain_a2, drain_y, drain_a2, cross_y, 0.3)
-    wire("Metal3", drain_a2, cross_y, gate_m4, cross_y, 0.3)
-    wire("Metal3", gate_m4, cross_y, gate_m4, gate_y, 0.3)
-    stack(1, 3, gate_m4, gate_y)
+    # Join the outer drains for n1m
+    n1m_y, n1m_x = a1.source_y, x0 + 8.0
+    for device in (a1, a2):
+        x = sum(device.drain_x) / 2
+        via(2, x, drain_y)
+        wire("Metal3", x, drain_y, x, n1m_y, 0.4)
+    wire("Metal3", sum(a1.drain_x) / 2, n1m_y, n1m_x, n1m_y, 0.3)
+    r1_x, head_y = r1.heads[0]
+    wire("Metal3", r1_x, n1m_y, r1_x, head_y, 0.3)
+    stack(1, 3, r1_x, head_y)
 
-    # Route n1p from the inner drains to R2 and the XM3 gate
+    # Join the inner drains for n1p and take it over R1 on Metal4
+    n1p_y, n1p_x = y0 + 8.9, x0 + 9.5
     box("Metal2", b1.drain_x[0], drain_y - 0.2, b2.drain_x[1], drain_y + 0.2)
     r2_x = r2.heads[0][0]
-    wire("Metal2", r2_x, drain_y, r2_x, bottom_y, 0.3)
-    via(1, r2_x, bottom_y)
-    gate_m3 = sum(m3.gate_x) / 2
-    cross_y = row_y + 2.6
-    wire("Metal2", r2_x, drain_y, r2_x, cross_y, 0.3)
-    wire("Metal2", r2_x, cross_y, gate_m3, cross_y, 0.3)
-    wire("Metal2", gate_m3, cross_y, gate_m3, gate_y, 0.3)
-    via(1, gate_m3, gate_y)
+    via(1, r2_x, head_y)
+    wire("Metal2", r2_x, drain_y, r2_x, n1p_y, 0.3)
+    stack(2, 4, r2_x, n1p_y)
+    wire("Metal4", r2_x, n1p_y, n1p_x, n1p_y, 0.3)
+    via(3, n1p_x, n1p_y)
 
-    # Route n2m from XM3 to R4
-    drain_m3, drain_m4 = sum(m3.drain_x) / 2, sum(m4.drain_x) / 2
-    r4_x, r5_x = r4.heads[0][0], r5.heads[0][0]
-    box("Metal2", r4_x - 0.15, drain_y - 0.2, m3.drain_x[1], drain_y + 0.2)
-    wire("Metal2", r4_x, drain_y, r4_x, bottom_y, 0.3)
-    via(1, r4_x, bottom_y)
+    # Place stage 1 as dummy, A, B, B, A, dummy
+    second = centroid_row(1, 0.13, 1, x0 + 10.2, stage_row_y, 1.04, y0 + 0.4)
+    c1, d1, d2, c2 = second[1:5]
+    stage_drain_y = c1.drain_y
 
-    # Route n2p from XM4 to R5
-    via(2, drain_m4, drain_y)
-    wire("Metal3", drain_m4, drain_y, drain_m4, bottom_y, 0.3)
-    wire("Metal3", r5_x, bottom_y, drain_m4, bottom_y, 0.3)
-    stack(1, 3, r5_x, bottom_y)
+    # Drop n1p and n1m to stage 1's gates
+    gates_c, gates_d = centroid_gates(second, stage_upper_y, stage_lower_y)
+    wire("Metal3", n1p_x, n1p_y, n1p_x, stage_upper_y, 0.3)
+    wire("Metal3", n1p_x, stage_upper_y, gates_c[1], stage_upper_y, 0.3)
+    wire("Metal3", n1m_x, n1m_y, n1m_x, stage_lower_y, 0.3)
+    wire("Metal3", n1m_x, stage_lower_y, gates_d[1], stage_lower_y, 0.3)
 
-    # Place the unit tails in three rows
-    tail_x = x0 + 11.6
-    t2a = Mos("nmos", 16, 1.0, 8, tail_x, y0 + 1.3)
-    t2b = Mos("nmos", 16, 1.0, 8, tail_x, y0 + 5.05)
-    t3 = Mos("nmos", 20, 1.0, 10, tail_x, y0 + 8.8)
+    # Join the outer drains for a1m
+    a1m_y, a1m_x = c1.source_y, x0 + 16.9
+    for device in (c1, c2):
+        x = sum(device.drain_x) / 2
+        via(2, x, stage_drain_y)
+        wire("Metal3", x, stage_drain_y, x, a1m_y, 0.4)
+    wire("Metal3", sum(c1.drain_x) / 2, a1m_y, a1m_x, a1m_y, 0.3)
+    x, load_y = loads["a1m"].heads[0]
+    wire("Metal3", x, a1m_y, x, load_y, 0.3)
+    stack(1, 3, x, load_y)
+
+    # Join the inner drains for a1p and take it over a1m on Metal4
+    a1p_y, a1p_x = y0 + 7.7, x0 + 18.3
+    box("Metal2", d1.drain_x[0], stage_drain_y - 0.2, d2.drain_x[1], stage_drain_y + 0.2)
+    x = loads["a1p"].heads[0][0]
+    wire("Metal2", x, stage_drain_y, x, load_y, 0.3)
+    via(1, x, load_y)
+    stack(2, 4, x, a1p_y)
+    wire("Metal4", x, a1p_y, a1p_x, a1p_y, 0.3)
+    via(3, a1p_x, a1p_y)
+
+    # Place stage 2 as XM1 (a1p in, a2m out) and XM2 (a1m in, a2p out)
+    stage2 = [Mos("nmos", 2, 0.13, 2, x0 + 19.0 + 1.56 * index, stage_row_y) for index in range(2)]
+    stage3 = [Mos("nmos", 2, 0.13, 2, x0 + 24.4 + 1.56 * index, stage_row_y) for index in range(2)]
+    for pair in (stage2, stage3):
+        box("Metal1", pair[0].source_x[0], pair[0].source_y - 0.14, pair[1].source_x[1], pair[0].source_y + 0.14)
+    pair_drain_y = stage2[0].drain_y
+
+    # Drop a1p and a1m to stage 2's gates
+    wire("Metal3", a1p_x, a1p_y, a1p_x, stage_upper_y, 0.3)
+    wire("Metal3", a1p_x, stage_upper_y, gate_drop(stage2[0], stage_upper_y), stage_upper_y, 0.3)
+    wire("Metal3", a1m_x, a1m_y, a1m_x, stage_lower_y, 0.3)
+    wire("Metal3", a1m_x, stage_lower_y, gate_drop(stage2[1], stage_lower_y), stage_lower_y, 0.3)
+
+    # Raise a2m and take it over XM2 on Metal4
+    a2m_y, a2m_x = y0 + 7.7, x0 + 23.6
+    x = sum(stage2[0].drain_x) / 2
+    via(2, x, pair_drain_y)
+    wire("Metal3", x, pair_drain_y, x, load_y, 0.3)
+    stack(1, 3, x, load_y)
+    via(3, x, a2m_y)
+    wire("Metal4", x, a2m_y, a2m_x, a2m_y, 0.3)
+    via(3, a2m_x, a2m_y)
+
+    # Raise a2p and run its drain bus out on Metal2
+    a2p_x = x0 + 22.4
+    x = sum(stage2[1].drain_x) / 2
+    wire("Metal2", x, pair_drain_y, x, load_y, 0.3)
+    via(1, x, load_y)
+    wire("Metal2", x, pair_drain_y, a2p_x, pair_drain_y, 0.3)
+    wire("Metal2", a2p_x, pair_drain_y, a2p_x, stage_lower_y, 0.3)
+    via(2, a2p_x, stage_lower_y)
+
+    # Drop a2m and a2p to stage 3's gates, XM2 (a2m in, limp out) first
+    wire("Metal3", a2m_x, a2m_y, a2m_x, stage_upper_y, 0.3)
+    wire("Metal3", a2m_x, stage_upper_y, gate_drop(stage3[0], stage_upper_y), stage_upper_y, 0.3)
+    wire("Metal3", a2p_x, stage_lower_y, gate_drop(stage3[1], stage_lower_y), stage_lower_y, 0.3)
+
+    # Raise limp and limm to their loads
+    risers = {}
+    for net, device in (("limp", stage3[0]), ("limm", stage3[1])):
+        x = sum(device.drain_x) / 2
+        via(2, x, pair_drain_y)
+        wire("Metal3", x, pair_drain_y, x, load_y, 0.3)
+        stack(1, 4, x, load_y)
+        risers[net] = x
+
+    # Place the tail rows for stage 3, stage 2, stage 1 and the converter
+    tails = {stage: Mos("nmos", 20, 1.0, 10, tail_x, y0 + y) for stage, y in ((3, 1.3), (2, 5.05), (1, 8.8))}
+    converter_tail = Mos("nmos", 20, 1.0, 10, tail_x, y0 + 12.55)
 
     # Tie the tail sources to vss on the right
-    vss_x = x0 + 25.9
-    box("Metal1", vss_x, y0, vss_x + 0.3, t3.source_y + 0.14)
-    for tail in (t2a, t2b, t3):
+    n_row_y, p_row_y = y0 + 16.4, y0 + 19.6
+    vss_x = x0 + width - 0.5
+    box("Metal1", vss_x, y0, vss_x + 0.3, n_row_y + 2.15)
+    for tail in list(tails.values()) + [converter_tail]:
         box("Metal1", tail.source_x[1], tail.source_y - 0.14, vss_x, tail.source_y + 0.14)
 
     # Join the tail gates to ntail
-    ntail_x = x0 + 22.2
-    for tail in (t2a, t2b, t3):
+    ntail_x = tail_x + 13.3
+    for tail in list(tails.values()) + [converter_tail]:
         via(1, ntail_x, tail.gate_y)
-    wire("Metal2", ntail_x, t2a.gate_y, ntail_x, t3.gate_y, 0.3)
-    via(2, ntail_x, t2a.gate_y)
-    wire("Metal3", ntail_x, y0 + 0.15, ntail_x, t2a.gate_y, 0.3)
+    wire("Metal2", ntail_x, tails[3].gate_y, ntail_x, converter_tail.gate_y, 0.3)
+    via(2, ntail_x, tails[3].gate_y)
+    wire("Metal3", ntail_x, y0 + 0.15, ntail_x, tails[3].gate_y, 0.3)
 
-    # Join t2 to the second pair's sources
-    join_x = t2a.drain_x[0] + 0.2
-    wire("Metal2", join_x, t2a.drain_y, join_x, t2b.drain_y, 0.3)
-    via(1, x0 + 10.95, source_y)
-    box("Metal2", x0 + 10.75, t2b.drain_y - 0.2, t2b.drain_x[0] + 0.1, t2b.drain_y + 0.2)
-    box("Metal2", x0 + 10.75, source_y - 0.2, x0 + 11.15, t2b.drain_y + 0.2)
+    # Join stage 3's sources to its tail row
+    rail_end = tail_x - 0.6
+    source_y = stage3[1].source_y
+    box("Metal1", stage3[1].source_x[1], source_y - 0.14, rail_end + 0.155, source_y + 0.14)
+    via(1, rail_end, source_y)
+    wire("Metal2", rail_end, source_y, rail_end, tails[3].drain_y, 0.3)
+    wire("Metal2", rail_end, tails[3].drain_y, tails[3].drain_x[0], tails[3].drain_y, 0.3)
 
-    # Place the converter pair and its mirror
-    upper_row_y = y0 + 12.55
-    m5 = Mos("nmos", 6, 0.13, 2, x0 + 11.8, upper_row_y)
-    m6 = Mos("nmos", 6, 0.13, 2, x0 + 13.5, upper_row_y)
-    box("Metal1", m5.source_x[0], m5.source_y - 0.14, x0 + 15.2, m5.source_y + 0.14)
-    box("Metal1", m6.source_x[1] - 0.16, m5.source_y - 0.16, x0 + 15.2, m5.source_y + 0.16)
-    pmos_y = y0 + 17.3
-    m7 = Mos("pmos", 6, 0.2, 2, x0 + 11.73, pmos_y)
-    m8 = Mos("pmos", 6, 0.2, 2, x0 + 13.43, pmos_y)
-    box("Metal1", m7.gate_x[0], m7.gate_y - 0.13, m8.gate_x[1], m7.gate_y + 0.13)
-    box("Metal1", m7.source_x[0], m7.source_y - 0.14, m8.source_x[1], m7.source_y + 0.14)
+    # Carry the tails of stages 1 and 2 on Metal5, above the signal wiring, to keep the
+    # common-mode nodes off the outputs
+    stage2_rail = stage2[0].source_x[0]
+    box("Metal1", x0 + 18.8, source_y - 0.14, stage2_rail, source_y + 0.14)
+    for stage, rail_x, tab_y in ((1, c1.source_x[0] + 0.07, y0 + 7.4), (2, x0 + 18.98, y0 + 7.1)):
+        box("Metal1", rail_x - 0.155, source_y, rail_x + 0.155, tab_y + 0.155)
+        stack(1, 5, rail_x, tab_y)
+        target = (tails[stage].drain_x[0] + 0.5, tails[stage].drain_y)
+        wire("Metal5", rail_x, tab_y, rail_x, target[1], 0.3)
+        wire("Metal5", rail_x, target[1], target[0], target[1], 0.3)
+        stack(2, 5, *target)
+
+    # Place the converter: pair, diodes and mirror copies in columns db, da, dn, conv
+    column_db = tail_x + 0.76
+    column_da = column_db + 1.56
+    column_dn = column_da + 2.07
+    column_conv = column_dn + 2.15
+    m6 = Mos("nmos", 2.5, 0.13, 2, column_db - 0.66, n_row_y)
+    m5 = Mos("nmos", 2.5, 0.13, 2, column_da - 0.66, n_row_y)
+    m11 = Mos("nmos", 1, 0.13, 1, column_dn - 0.66, n_row_y)
+    m12 = Mos("nmos", 2.3, 0.13, 2, column_conv - 0.66, n_row_y)
+    m8 = Mos("pmos", 2, 0.13, 2, column_db - 0.66, p_row_y)
+    m7 = Mos("pmos", 2, 0.13, 2, column_da - 0.66, p_row_y)
+    m10 = Mos("pmos", 2, 0.13, 2, column_dn - 0.66, p_row_y)
+    m9 = Mos("pmos", 4, 0.13, 4, column_conv - 1.17, p_row_y)
+
+    # Join t3 to the pair's sources
+    t3_x = column_da + 1.0
+    box("Metal1", m6.source_x[0], m6.source_y - 0.14, t3_x + 0.155, m6.source_y + 0.14)
+    via(1, t3_x, m6.source_y)
+    wire("Metal2", t3_x, converter_tail.drain_y, t3_x, m6.source_y, 0.3)
+
+    # Take limm and limp up to the pair's gates
+    # limm turns right first, so that the two risers stay 3 um apart.
+    limp_y = m5.gate_y - 1.5
+    limm_x = x0 + 28.4
+    wire("Metal4", risers["limm"], load_y, limm_x, load_y, 0.3)
+    wire("Metal4", limm_x, load_y, limm_x, m6.gate_y, 0.3)
+    wire("Metal4", limm_x, m6.gate_y, column_db, m6.gate_y, 0.3)
+    via(3, column_db, m6.gate_y)
+    wire("Metal4", risers["limp"], load_y, risers["limp"], limp_y, 0.3)
+    via(4, risers["limp"], limp_y)
+    wire("Metal5", risers["limp"], limp_y, column_da, limp_y, 0.3)
+    stack(3, 5, column_da, limp_y)
+    wire("Metal3", column_da, limp_y, column_da, m5.gate_y, 0.3)
+    for column in (column_db, column_da):
+        stack(1, 3, column, m6.gate_y)
+
+    # Route da, db, dn and conv up their columns, closing the diodes on their gates
+    for column, bottom, top in ((column_db, m6.drain_y, m8.drain_y), (column_da, m5.drain_y, m7.drain_y),
+                                (column_dn, m11.gate_y, m10.drain_y), (column_conv, m12.drain_y, m9.drain_y)):
+        wire("Metal2", column, bottom, column, top, 0.3)
+    stack(1, 3, column_db, m8.gate_y)
+    via(1, column_da, m7.gate_y)
+    via(1, column_dn, m11.gate_y)
+
+    # Join the gates: da on XM7 and XM10, dn on XM11 and XM12, db over to XM9
+    box("Metal1", m7.gate_x[0], m7.gate_y - 0.13, m10.gate_x[1], m7.gate_y + 0.13)
+    box("Metal1", m11.gate_x[0], m11.gate_y - 0.13, m12.gate_x[1], m11.gate_y + 0.13)
+    db_x = column_conv - 0.8
+    box("Metal1", db_x - 0.155, m9.gate_y - 0.13, m9.gate_x[0] + 0.05, m9.gate_y + 0.13)
+    stack(1, 3, db_x, m9.gate_y)
+    wire("Metal3", column_db, m8.gate_y, db_x, m8.gate_y, 0.3)
 
     # Tie the mirror sources and its well to vdda
-    well_tap(x0 + 11.9, y0 + 21.7, x0 + 14.7, y0 + 22.1)
-    box("NWell", x0 + 11.42, pmos_y - 0.31, x0 + 15.2, y0 + 22.34)
-    box("Metal1", x0 + 11.9, m7.source_y, x0 + 14.7, y0 + height - 0.4)
+    box("Metal1", m8.source_x[0], m8.source_y - 0.14, m9.source_x[1], m8.source_y + 0.14)
+    well_tap(m8.source_x[0], p_row_y + 2.4, m9.source_x[1], p_row_y + 2.8)
+    box("NWell", m8.x - 0.31, p_row_y - 0.31, m9.right + 0.38, p_row_y + 3.04)
+    box("Metal1", m8.source_x[0], m8.source_y, m9.source_x[1], y0 + height - 0.4)
 
-    # Join t3 to the converter's sources
-    t3_x = x0 + 15.0
-    via(1, t3_x, m5.source_y)
-    wire("Metal2", t3_x, t3.drain_y, t3_x, m5.source_y, 0.3)
+    # Tie the NMOS mirror's sources to vss, bridging the rails of different heights between devices
+    rail_bottom, rail_top = m11.source_y - 0.14, m12.source_y + 0.14
+    box("Metal1", m11.source_x[0], rail_bottom, m12.source_x[0] + 0.1, rail_top)
+    box("Metal1", m12.source_x[1] - 0.1, rail_bottom, vss_x + 0.3, rail_top)
 
-    # Route n2p and n2m to the converter gates
-    gate_m5, gate_m6 = sum(m5.gate_x) / 2, sum(m6.gate_x) / 2
-    wire("Metal3", drain_m4, bottom_y, drain_m4, m5.gate_y, 0.3)
-    wire("Metal3", drain_m4, m5.gate_y, gate_m5, m5.gate_y, 0.3)
-    stack(1, 3, gate_m5, m5.gate_y)
-    cross_y = bottom_y + 0.9
-    stack(2, 4, r4_x, bottom_y)
-    wire("Metal4", r4_x, bottom_y, r4_x, cross_y, 0.3)
-    wire("Metal4", r4_x, cross_y, gate_m6, cross_y, 0.3)
-    wire("Metal4", gate_m6, cross_y, gate_m6, m6.gate_y, 0.3)
-    stack(1, 4, gate_m6, m6.gate_y)
+    # Place the output inverter on vddd
+    inverter_x = column_conv + 3.9
+    n1 = Mos("nmos", 1, 0.13, 1, inverter_x - 0.66, n_row_y)
+    p1 = Mos("pmos", 2, 0.13, 2, inverter_x - 0.66, p_row_y)
 
-    # Route dio and conv up to the mirror
-    drain_m5, drain_m6 = sum(m5.drain_x) / 2, sum(m6.drain_x) / 2
-    wire("Metal2", drain_m5, m5.drain_y, drain_m5, m7.drain_y, 0.3)
-    via(1, drain_m5, m7.gate_y)
-    wire("Metal2", drain_m6, m6.drain_y, drain_m6, m8.drain_y, 0.3)
+    # Tie the inverter PMOS source and its well to vddd
+    well_tap(inverter_x - 0.8, p_row_y + 2.4, inverter_x + 0.8, p_row_y + 2.8)
+    box("Metal1", p1.source_x[0], p1.source_y, p1.source_x[1], p_row_y + 2.6)
+    box("NWell", inverter_x - 1.04, p_row_y - 0.31, inverter_x + 1.04, p_row_y + 3.04)
+    vddd_y = p_row_y + 2.6
+    stack(1, 3, inverter_x + 0.5, vddd_y)
+    wire("Metal3", inverter_x + 0.5, vddd_y, x0 + width - 0.15, vddd_y, 0.3)
 
-    # Place the output inverters on vddd
-    n1 = Mos("nmos", 0.5, 0.13, 1, x0 + 16.8, upper_row_y)
-    p1 = Mos("pmos", 2, 0.13, 1, x0 + 16.8, pmos_y)
-    n2 = Mos("nmos", 1, 0.13, 1, x0 + 18.8, upper_row_y)
-    p2 = Mos("pmos", 3, 0.13, 2, x0 + 18.8, pmos_y)
-
-    # Tie the inverter NMOS sources down to the t3 source rail
-    inverter_vss_x = x0 + 20.0
-    box("Metal1", n1.source_x[0], n1.source_y - 0.14, n1.source_x[1], n2.source_y + 0.14)
-    box("Metal1", n1.source_x[0], n2.source_y - 0.14, inverter_vss_x + 0.3, n2.source_y + 0.14)
-    box("Metal1", inverter_vss_x, t3.source_y, inverter_vss_x + 0.3, n2.source_y + 0.14)
-
-    # Tie the inverter PMOS sources and their well to vddd
-    well_tap(x0 + 16.9, y0 + 20.7, x0 + 20.0, y0 + 21.1)
-    box("Metal1", p1.source_x[0], p1.source_y, p1.source_x[1], y0 + 20.8)
-    box("Metal1", p2.source_x[0], p2.source_y, p2.source_x[1], y0 + 20.8)
-    box("NWell", x0 + 16.49, pmos_y - 0.31, x0 + 20.43, y0 + 21.34)
-    vddd_y = y0 + 20.9
-    stack(1, 3, x0 + 19.7, vddd_y)
-    wire("Metal3", x0 + 19.7, vddd_y, x0 + width - 0.15, vddd_y, 0.3)
-
-    # Route conv to the first inverter
-    conv_x = x0 + 16.45
+    # Route conv to the inverter gates
+    conv_x = column_conv + 2.0
+    via(2, column_conv, m12.drain_y)
+    wire("Metal3", column_conv, m12.drain_y, conv_x, m12.drain_y, 0.3)
     for device in (n1, p1):
-        box("Metal1", conv_x - 0.15, device.gate_y - 0.13, device.gate_x[1], device.gate_y + 0.13)
+        box("Metal1", conv_x - 0.155, device.gate_y - 0.13, device.gate_x[1], device.gate_y + 0.13)
         stack(1, 3, conv_x, device.gate_y)
     wire("Metal3", conv_x, n1.gate_y, conv_x, p1.gate_y, 0.3)
-    via(2, drain_m6, p1.gate_y)
-    wire("Metal3", drain_m6, p1.gate_y, conv_x, p1.gate_y, 0.3)
-
-    # Route mid to the second inverter
-    mid_x = sum(n1.drain_x) / 2
-    wire("Metal2", mid_x, n1.drain_y, mid_x, p1.drain_y, 0.3)
-    mid_gate_x = x0 + 18.45
-    for device in (n2, p2):
-        box("Metal1", mid_gate_x - 0.15, device.gate_y - 0.13, device.gate_x[1], device.gate_y + 0.13)
-        stack(1, 3, mid_gate_x, device.gate_y)
-    wire("Metal3", mid_gate_x, n2.gate_y, mid_gate_x, p2.gate_y, 0.3)
-    jumper_y = y0 + 15.45
-    wire("Metal2", mid_x, jumper_y, mid_gate_x, jumper_y, 0.3)
-    via(2, mid_gate_x, jumper_y)
 
     # Route out to the right edge
-    out_x = sum(n2.drain_x) / 2
-    wire("Metal2", out_x, n2.drain_y, out_x, p2.drain_y, 0.3)
-    via(2, out_x, jumper_y)
-    wire("Metal3", out_x, jumper_y, x0 + width - 0.15, jumper_y, 0.3)
+    out_y = n_row_y + 2.45
+    wire("Metal2", inverter_x, n1.drain_y, inverter_x, p1.drain_y, 0.3)
+    via(2, inverter_x, out_y)
+    wire("Metal3", inverter_x, out_y, x0 + width - 0.15, out_y, 0.3)
 
     return {
         "outline": (x0, y0, x0 + width, y0 + height),
         "inp": ("Metal3", (x0, upper_y)),
         "inn": ("Metal3", (x0, lower_y)),
-        "out": ("Metal3", (x0 + width, jumper_y)),
+        "out": ("Metal3", (x0 + width, out_y)),
         "ntail": ("Metal3", (ntail_x, y0)),
         "vddd": ("Metal3", (x0 + width, vddd_y)),
         "vdda": ("Metal1", (x0, y0 + height - 0.5, x0 + width, y0 + height)),
@@ -634,7 +744,7 @@ if __name__ == "__main__":
     # Join every substrate strip and the slicer's rail to the ring in metal
     for strip in (stages["vss_top"], stages["vss_bottom"]):
         box("Metal1", ring[0] + 0.3, strip[1] + 0.02, strip[0] + 0.3, strip[3] - 0.02)
-    for x in (x_slicer + 2.0, x_slicer + 13.0, x_slicer + 24.0, 10.0, 20.0):
+    for x in (x_slicer + 2.0, x_slicer + 13.0, x_slicer + 24.0, x_slicer + 35.0, 10.0, 20.0):
         box("Metal1", x, ring[1] + 0.3, x + 0.5, y_slicer + 0.3)
 
     # port labels

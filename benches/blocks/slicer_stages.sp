@@ -36,7 +36,7 @@ alter Vp dc=$&trip
 * gain of each stage and the first pair bandwidth
 ac dec 20 1meg 20g
 let d1 = v(x1.n1p) - v(x1.n1m)
-let d2 = v(x1.n2p) - v(x1.n2m)
+let d2 = v(x1.limp) - v(x1.limm)
 let gain1 = mag(d1[0])
 let gain2 = mag(d2[0])/gain1
 let gain3 = mag(v(x1.conv)[0])/mag(d2[0])
@@ -54,7 +54,7 @@ meas ac cin find iin at=100meg
 let cin_ff = abs(cin)/(2*pi*100meg)*1e15
 let bw1_ghz = bw1/1e9
 echo "gain_pair1 = $&gain1"
-echo "gain_pair2 = $&gain2"
+echo "gain_amplifier = $&gain2"
 echo "gain_converter = $&gain3"
 echo "bw_pair1_ghz = $&bw1_ghz"
 echo "cin_ff = $&cin_ff"
