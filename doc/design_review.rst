@@ -232,6 +232,120 @@ and the plan before it was built.
        which fails a threshold more than 2.5 uA above 10 uA and prints the
        worst residual (light_stop_residual_ua).
 
+Review of the landed receiver
+-----------------------------
+
+The landed receiver was read again as a whole: netlists, benches, run folders
+and waveforms. None of these cases broke a row, but each made a figure or a
+claim stronger than the simulation behind it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 10 28 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - The calibration read the slicer through an ideal bridge at a fixed
+       0.6 V with 10 ps of delay, while the capture flop in rx_analog drove
+       nothing. At the end of the search the slicer input is within one code
+       and its output can sit near mid-rail, which no real flop resolves, and
+       0.6 V is not half of vddd at 1.14 or 1.26 V.
+     - moderate
+     - rx_cal reads the capture flop's Q (a port of rx_analog) through a
+       bridge at half of the corner's vddd with 100 ps of delay. The flop is
+       the first synchroniser stage and one register in rx_cal the second, so
+       the sequence keeps its 66 cycles.
+     - sar (rows logic_bench and logic_reset), threshold at every corner with
+       samples, and the calibrated rows of every link bench.
+   * - D2
+     - The offset before calibration was computed from the code, assuming an
+       ideal DAC, and a saturated search still printed a plausible number.
+     - moderate
+     - The threshold bench sweeps the photocurrent from -12 to 12 uA and back
+       during reset, with the code at 32 and half low, and takes the offset
+       where tia_out crosses rep_out. It gives no error and no offset where
+       the search saturated or the calibration did not end clean.
+     - threshold (rows offset_before_calibration and
+       offset_before_calibration_slow_fast, and the threshold error rows).
+   * - D3
+     - The model's poles were fitted to the extracted closed-loop response
+       that also gave its reference bandwidth, so the 15% row could fail only
+       for a unit slip. The PRBS15 eye was taken on the slicer input, so the
+       threshold and the slicer model entered no figure.
+     - serious
+     - The model's TIA is the shunt-feedback stage's equations with its
+       parameters from a block run of the TIA schematic at the corner, the
+       photodiode, the slicer's input and the extracted wiring. Its bandwidth
+       is compared with the extracted receiver's. The limiting amplifier is a
+       gain, its poles and a tanh limit from the receiver's own sweep. The eye
+       is measured about a threshold moved 1.5 uA either way, and the errors
+       are counted at the model's output.
+     - model (rows model_bandwidth and eye_prbs15) and the planted model
+       fault, which drops the Miller multiplication of the feedback
+       capacitance and must be caught by model_bandwidth.
+   * - D4
+     - rep_in carries the 75 fF dummy, 22.3 fF of wiring and the DAC's output
+       capacitance against pd's photodiode and 16.4 fF of wiring, about a
+       third more, so the replica's bandwidth, noise and supply response differ
+       from the TIA's.
+     - moderate
+     - Both totals are reported at every corner. The DAC's output cascode and
+       a smaller dummy come with the drawn DAC.
+     - input_load at every corner on the extracted core (rows pd_input_load,
+       replica_input_load and input_load_mismatch, reported).
+   * - D5
+     - The converter's tail sat 43 mV below saturation at ss_cold and its low
+       level 63 mV above the first output inverter's threshold at ff_hot.
+     - moderate
+     - The converter drives its output through a PMOS mirror and an NMOS
+       mirror, so conv swings to both rails whatever level its tail takes, and
+       its inputs come from the limiting amplifier's last stage.
+     - slicer_levels at every corner and crossing (:doc:`crossings`, rows
+       converter_tail, converter_low_margin and converter_high_margin), and
+       :doc:`failures`.
+   * - D6
+     - Link runs outside CI failed at ss_cold at 14 uA, at 1 mA and at 2.0 Gb/s
+       with an open eye at the slicer input, because the decision chain took
+       about 645 ps.
+     - serious
+     - A limiting amplifier of three resistively loaded pairs between the
+       first pair and the converter, and the new converter. The delay from the
+       amplifier's output to the slicer's is at most 191 ps at ss_cold.
+     - link12, link1m and link2g5 at every corner on the extracted core (rows
+       sensitivity_errors, overload_1ma_errors and rate_2g5_errors with their
+       calibrated rows), and the block bench decision_delay.
+
+Review of the second phase
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 10 28 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R13
+     - A target of 30 dB and 2.5 GHz from the stage outputs to the converter
+       at ss_cold cannot be met. The first pair gives about 1.1 with its pole
+       near 1.3 GHz there, and a resistively loaded pair that limits at 0.2 V
+       a side gives at most about 3.
+     - serious
+     - At least 20 dB (26 dB aimed for) and 1.5 GHz at ss_cold, first pair
+       included. The design gives 21.0 dB at ss_cold, and 1.57 GHz on the
+       schematic but 1.08 GHz on the extracted core. The bandwidth on the
+       extracted core, the 26 dB and the amplifier's offset target are not
+       met, see :doc:`failures`.
+     - post_amp at every corner on the extracted core (rows amplifier_gain
+       and amplifier_bandwidth at ss_cold, gain, limit and offset with
+       samples reported), and the three link rows above.
+
 Transistor-level calibration under light
 ----------------------------------------
 

@@ -30,28 +30,117 @@ Slow converter
    706 ps. The second pair now has 4 kohm loads on 16 tail units and the
    converter 10 units.
 
-Converter tail out of saturation (open)
-   With 5 kohm second-pair loads the converter's tail sat at 0.18 V at
-   ss_cold. The 4 kohm loads were meant to lift it to 0.2 V, and the resistor's
-   comment said so, but the crossing runs' level bench (slicer_levels, on the
-   schematic) shows t3 at 0.128 V at ss_cold, 42.6 mV below its units'
-   saturation voltage, so each unit carries 8.2 uA in place of 10 uA, and
-   37.7 mV below it at ss_1v14_85c. The comment now gives the operating point.
-   The slicer meets its rows there (slicer_prbs at ss_cold: 645 ps delay, no
-   errors). t3 is the second pair's output level less the converter's Vgs, and
-   it moves by 270 mV from ss_cold (0.13 V) to ff_hot (0.40 V); raising it
-   at ss_cold raises the converter's low level at ff_hot, which is already
-   above the output inverter's threshold (next entry). A converter whose tail
-   does not follow the second pair's level is the fix at the cause.
+Converter tail out of saturation (closed)
+   The first converter was a pair with a PMOS mirror load, whose output low
+   level was its own tail t3. t3 followed the second pair's level less the
+   converter's Vgs, so it sat at 0.128 V at ss_cold, 42.6 mV below its units'
+   saturation voltage (each unit carried 8.2 uA in place of 10 uA), and at
+   0.40 V at ff_hot. The converter now takes its inputs from the limiting
+   amplifier, whose outputs sit one fixed drop (the tail current times half a
+   load) below vdda, and its pair works into two PMOS diodes whose mirror
+   copies alone drive conv. At ss_cold t3 is 0.231 V, 60 mV above its units'
+   saturation voltage, and the lowest amplifier tail (second stage) keeps
+   35 mV (slicer_levels on the schematic, ``signoff sim
+   benches/crossings/crossings.toml slicer_levels --corner ss_cold
+   --schematic``). The crossings table gives the same margins at every
+   crossing.
 
-Converter low level above the output inverter's threshold (open)
-   At ff_hot the converter's low level is 0.434 V and the first output
-   inverter's NMOS threshold 0.370 V (slicer_levels), so that NMOS carries
-   5.4 uA in the dark and holds its output at 99.4% of vddd in place of the
-   rail. The inverter still switches cleanly and every row is met. A longer
-   NMOS does not raise the threshold in this kit: at 0.3 um and 0.5 um it fell
-   to 0.239 V and 0.200 V (scratch runs of slicer_levels at ff_hot), so the
-   0.13 um device stays. The fix is the converter's level, as above.
+Converter low level above the output inverter's threshold (closed)
+   At ff_hot the first converter's low level was 0.434 V against the first
+   output inverter's NMOS threshold of 0.370 V, so that NMOS carried 5.4 uA
+   in the dark. A longer NMOS lowered the threshold in this kit (0.239 V at
+   0.3 um, 0.200 V at 0.5 um). The new converter pulls conv to vss through
+   an NMOS mirror and to vdda through a PMOS mirror, so its levels no longer
+   depend on t3. conv now swings from 0.020 to 1.130 V at ss_cold and from
+   0.059 to 1.200 V at ff_hot, at least 314 mV inside the output inverter's
+   NMOS threshold and 229 mV inside its PMOS threshold at every corner
+   (slicer_levels, same run).
+
+Slow converter with the first mirror ratio
+   The first cut of the new converter had eight tail units and 1:2 copies
+   into both the output and the NMOS mirror. With the amplifier limiting, the
+   decision_delay block bench gave 223 ps for a rising output and 185 ps for a
+   falling one at ss_cold, against 200 ps. A 1:2 copy into the NMOS mirror
+   also held 240 uA in one static state. The NMOS mirror's branch is now a
+   1:1 copy into a 1 um diode, the tail has ten units, and the pull-down copy
+   is 2.3 times its diode, which gives 193 ps and 189 ps at ss_cold within
+   the 0.2 mA budget at tt.
+
+Limiting amplifier offset (open)
+   The limiting amplifier after the first pair should keep its offset, referred
+   to the photocurrent, within 3 uA at 3 sigma, so that it takes little of the
+   DAC's range. The post_amp block bench (``signoff sim
+   benches/blocks/blocks.toml post_amp --corner tt,ss_cold,ff_hot``, 20
+   mismatch samples at each corner, schematic) finds the photocurrents that
+   balance the first pair and the amplifier's output and prints their
+   difference. The design gives a sigma of 2.8 to 3.5 uA, about 10 uA at
+   3 sigma, because the first stage's 2 um by 0.13 um pair sees only the first
+   pair's gain of 1.5 to 2.2 ahead of it. The kit's threshold mismatch
+   (3.9 mV um) makes that pair's offset near 11 mV. Three larger first stages
+   were tried in a scratch copy of the block bench that drove the slicer alone
+   from 0.61 V inputs, each with 12 to 20 samples at the corner named. Offsets
+   are given at the slicer input, where 2.5 mV is about 1 uA.
+
+   * A first stage of 8 um and of 16 um at 0.13 um (tt). The offset sigma fell
+     from 8.9 mV to 5.1 mV and 4.1 mV, but the chain's bandwidth at tt fell
+     from 1.85 GHz to 1.10 GHz and 0.68 GHz, because the first pair then drives
+     three to six times the capacitance.
+   * A first pair at twice the current with half its load, so that its pole
+     could carry a first stage of 16 um by 0.2 um, or 12 um by 0.13 um
+     (ss_cold). The sigma was 7.1 mV and 8.9 mV, and the bandwidth 1.06 GHz and
+     1.35 GHz, because the first pair's gain fell with its load and the second
+     stage's offset then counted in full.
+   * A first pair with a 5.3 kohm load and a first stage of 4 um by 0.2 um
+     (ss_cold). The sigma was 4.7 mV (about 1.9 uA) at 1.25 GHz.
+
+   Every attempt that came near the offset missed the 1.5 GHz bandwidth at
+   ss_cold, and the offset shrinks only with the square root of the first
+   stage's area while that area loads the first pair in direct proportion. The
+   design keeps the bandwidth and stays listed in signoff/pending with its best
+   figure. The calibration nulls the offset with the rest: the offset before
+   calibration in the threshold bench is reported in the README's table, and
+   the search's range (nulls from 1 to 53) covers it.
+
+Limiting amplifier bandwidth on the extracted core (open)
+   The chain from the slicer input to the converter's input reaches 1.57 GHz
+   at ss_cold on the schematic but 1.01 GHz on the first drawn core, against
+   at least 1.5 GHz (post_amp, ``signoff sim signoff/photon.toml post_amp
+   --corner ss_cold``). Each amplifier node carries only about 7 fF of device
+   capacitance, so 3 to 5 fF of wiring per node moved every pole down by 35 to
+   40%. Removing every wiring capacitor of the eight amplifier nets from a
+   copy of the extracted netlist gave back 1.57 GHz.
+
+   * The first layout, with shared resistor banks and the tails in one column:
+     1.01 GHz.
+   * A redrawn amplifier, with each stage's loads over its pair, short
+     vertical outputs, p and m lines kept apart and the tails moved above
+     the signal wiring. The wiring fell to 2.4 to 4.2 fF a net, the per-stage
+     poles rose to 1.87, 3.16, 3.49 and 3.20 GHz, and the chain reached
+     1.08 GHz. This is the committed layout.
+   * A first pair at three times its current (5 um tail strip) with 2.6 kohm
+     loads, on the schematic with the first layout's wiring added as
+     capacitors: 20.5 dB at 1.32 GHz, for about 70 uA more at tt and a first
+     pair well above the 25 uA a side that keeps its input load small. It was
+     not adopted.
+
+   The row amplifier_bandwidth stays in signoff/pending with 1.08 GHz. The
+   link rows at 12 uA, 1 mA and 2.5 Gb/s are met at every corner on the
+   extracted core, so the chain's bandwidth is not what limits the receiver
+   at these rates.
+
+Limiting amplifier gain below the 26 dB aimed for (open)
+   The chain from the slicer input to the converter's input gives 21.0 dB at
+   tt and ss_cold and 18.9 dB at ff_hot (post_amp, schematic), against at
+   least 20 dB at ss_cold and 26 dB aimed for. Three 4.5 kohm stages of
+   100 uA each, with 2 um pairs, give 1.57 GHz at ss_cold within the 0.3 mA
+   budget. With 4.7 kohm loads the receiver bench gave 22.3 dB at 1.54 GHz.
+   In the scratch bench, 80 uA stages with 5.3 kohm loads gave 21.7 dB at
+   1.50 GHz and with 6.6 kohm loads 26.6 dB at 1.05 GHz, and a fourth 80 uA
+   stage, with 4.2 kohm loads, gave 21.0 dB at 1.64 GHz for 320 uA, over the
+   budget. At ff_hot the
+   gain is lower, because the tail currents come from the fixed reference
+   while the loads are at bcs and
+   the devices' transconductance falls with temperature.
 
 Lost zero after overload
    A 16 um by 0.2 um first pair with 6 kohm loads loaded each input with about
