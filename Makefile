@@ -20,27 +20,20 @@ $(RTL)/rx_cal_cosim.vvp: rtl/rx_cal.sv rtl/rx_cal_cosim.sv
 	@mkdir -p $(RTL)
 	iverilog -g2012 -o $@ $^
 
-# photocurrent records of the link benches
-stimulus: $(STIM)/link20.inc $(STIM)/link200.inc $(STIM)/link1g6.inc \
-	$(STIM)/link12.inc $(STIM)/link1m.inc $(STIM)/link2g5.inc
+# photocurrent records of the link benches: rate in Gb/s and p-p amplitude in uA of each
+LINK_link20   := 1.25 20
+LINK_link200  := 1.25 200
+LINK_link1g6  := 1.6 20
+LINK_link12   := 1.25 12
+LINK_link1m   := 1.25 1000
+LINK_link2g5  := 2.5 20
+LINKS := link20 link200 link1g6 link12 link1m link2g5
 
-$(STIM)/link20.inc: $(PHOTON) Makefile
-	$(PYTHON) -m photon.stimulus $@ --rate-gbps 1.25 --amplitude-ua 20 --start-ns 760
+stimulus: $(LINKS:%=$(STIM)/%.inc)
 
-$(STIM)/link200.inc: $(PHOTON) Makefile
-	$(PYTHON) -m photon.stimulus $@ --rate-gbps 1.25 --amplitude-ua 200 --start-ns 760
-
-$(STIM)/link1g6.inc: $(PHOTON) Makefile
-	$(PYTHON) -m photon.stimulus $@ --rate-gbps 1.6 --amplitude-ua 20 --start-ns 760
-
-$(STIM)/link12.inc: $(PHOTON) Makefile
-	$(PYTHON) -m photon.stimulus $@ --rate-gbps 1.25 --amplitude-ua 12 --start-ns 760
-
-$(STIM)/link1m.inc: $(PHOTON) Makefile
-	$(PYTHON) -m photon.stimulus $@ --rate-gbps 1.25 --amplitude-ua 1000 --start-ns 760
-
-$(STIM)/link2g5.inc: $(PHOTON) Makefile
-	$(PYTHON) -m photon.stimulus $@ --rate-gbps 2.5 --amplitude-ua 20 --start-ns 760
+$(STIM)/%.inc: $(PHOTON) Makefile
+	$(PYTHON) -m photon.stimulus $@ --rate-gbps $(word 1,$(LINK_$*)) \
+		--amplitude-ua $(word 2,$(LINK_$*)) --start-ns 760
 
 # receiver core layout and its extracted netlist with parallel fingers merged
 layout: $(GDS) build/extracted/rx_core_merged.spice

@@ -11,7 +11,7 @@ from dataclasses import dataclass
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 
-from photon.error_counter import transmitted  # noqa: E402
+from photon.error_counter import transmitted, widest_free_run  # noqa: E402
 from photon.stimulus import waveform  # noqa: E402
 
 MODEL_SOURCE = os.path.join(ROOT, "model", "rx_frontend.va")
@@ -587,15 +587,7 @@ def count_errors(values, bits, *, first, samples_per_bit, phases, threshold):
         counts.append(sum(int(values[first + index * samples_per_bit + phase] > threshold) != bit
                           for index, bit in enumerate(bits)))
 
-    # Find the widest run of error-free phases
-    best_start, best_length, run_start = None, 0, None
-    for phase, count in enumerate(counts + [1]):
-        if count == 0 and run_start is None:
-            run_start = phase
-        elif count != 0 and run_start is not None:
-            if phase - run_start > best_length:
-                best_start, best_length = run_start, phase - run_start
-            run_start = None
+    best_start, best_length = widest_free_run(counts)
     if best_start is not None:
         return Errors(count=0, phase=best_start + (best_length - 1) // 2, window=best_length)
     fewest = min(counts)

@@ -88,6 +88,19 @@ def transmitted(order, lead, bits):
     return period[len(period) - lead:] + period[:bits]
 
 
+def widest_free_run(counts):
+    """First index and length of the widest run of zero counts, or (None, 0) where none is zero."""
+    best_start, best_length, run_start = None, 0, None
+    for index, count in enumerate(list(counts) + [1]):
+        if count == 0 and run_start is None:
+            run_start = index
+        elif count != 0 and run_start is not None:
+            if index - run_start > best_length:
+                best_start, best_length = run_start, index - run_start
+            run_start = None
+    return best_start, best_length
+
+
 def count_errors(times, values, *, bit_s, start_s, threshold, order=7, lead=8, bits=127,
                  max_delay_bits=4):
     """Sweep the sampling delay and return the result at the best delay."""
@@ -107,16 +120,7 @@ def count_errors(times, values, *, bit_s, start_s, threshold, order=7, lead=8, b
         ]
         errors.append(sum(int(got) != want for got, want in zip(received, sent[lead:])))
 
-    # Find the widest run of error-free delays
-    best_start, best_length, run_start = None, 0, None
-    for step, count in enumerate(errors + [1]):
-        if count == 0 and run_start is None:
-            run_start = step
-        elif count != 0 and run_start is not None:
-            if step - run_start > best_length:
-                best_start, best_length = run_start, step - run_start
-            run_start = None
-
+    best_start, best_length = widest_free_run(errors)
     if best_start is not None:
         centre = best_start + (best_length - 1) / 2
         delay = centre * bit_s / PHASES_PER_BIT
