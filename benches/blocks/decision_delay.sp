@@ -36,15 +36,53 @@ Cinn inn 0 15f
 
 X1 inp inn out ntail vdda vddd 0 slicer
 
-* next stages: flip-flop D input and output buffer
-XFF q qn 0 out vddd vddd 0 sg13g2_dfrbp_1
-XBUF pad out vddd 0 sg13g2_buf_4
+* next stages: flip-flop D input and output buffer, on a supply of their own
+* so that Vddd carries the slicer's output inverter alone
+Vlogic vlogic 0 {vddd}
+XFF q qn 0 out vlogic vlogic 0 sg13g2_dfrbp_1
+XBUF pad out vlogic 0 sg13g2_buf_4
 Cpad pad 0 20f
 
 .control
 set num_threads=1
 option method=gear reltol=1e-4
 save out inn_s cm vddd x1.limp x1.limm i(Vdda) i(Vddd)
++ @n.x1.xm1.nsg13_lv_nmos[ids] @n.x1.xm2.nsg13_lv_nmos[ids]
++ @n.x1.xstage1.xtail1.xt.nsg13_lv_nmos[ids] @n.x1.xstage1.xtail2.xt.nsg13_lv_nmos[ids] @n.x1.xstage1.xtail3.xt.nsg13_lv_nmos[ids] @n.x1.xstage1.xtail4.xt.nsg13_lv_nmos[ids] @n.x1.xstage1.xtail5.xt.nsg13_lv_nmos[ids]
++ @n.x1.xstage1.xtail6.xt.nsg13_lv_nmos[ids] @n.x1.xstage1.xtail7.xt.nsg13_lv_nmos[ids] @n.x1.xstage1.xtail8.xt.nsg13_lv_nmos[ids] @n.x1.xstage1.xtail9.xt.nsg13_lv_nmos[ids] @n.x1.xstage1.xtail10.xt.nsg13_lv_nmos[ids]
++ @n.x1.xstage2.xtail1.xt.nsg13_lv_nmos[ids] @n.x1.xstage2.xtail2.xt.nsg13_lv_nmos[ids] @n.x1.xstage2.xtail3.xt.nsg13_lv_nmos[ids] @n.x1.xstage2.xtail4.xt.nsg13_lv_nmos[ids] @n.x1.xstage2.xtail5.xt.nsg13_lv_nmos[ids]
++ @n.x1.xstage2.xtail6.xt.nsg13_lv_nmos[ids] @n.x1.xstage2.xtail7.xt.nsg13_lv_nmos[ids] @n.x1.xstage2.xtail8.xt.nsg13_lv_nmos[ids] @n.x1.xstage2.xtail9.xt.nsg13_lv_nmos[ids] @n.x1.xstage2.xtail10.xt.nsg13_lv_nmos[ids]
++ @n.x1.xstage3.xtail1.xt.nsg13_lv_nmos[ids] @n.x1.xstage3.xtail2.xt.nsg13_lv_nmos[ids] @n.x1.xstage3.xtail3.xt.nsg13_lv_nmos[ids] @n.x1.xstage3.xtail4.xt.nsg13_lv_nmos[ids] @n.x1.xstage3.xtail5.xt.nsg13_lv_nmos[ids]
++ @n.x1.xstage3.xtail6.xt.nsg13_lv_nmos[ids] @n.x1.xstage3.xtail7.xt.nsg13_lv_nmos[ids] @n.x1.xstage3.xtail8.xt.nsg13_lv_nmos[ids] @n.x1.xstage3.xtail9.xt.nsg13_lv_nmos[ids] @n.x1.xstage3.xtail10.xt.nsg13_lv_nmos[ids]
+
+* first pair and amplifier currents at the operating point, for the budget;
+* the amplifier's tails hold their current whatever the data
+op
+let pair_ua = (@n.x1.xm1.nsg13_lv_nmos[ids] + @n.x1.xm2.nsg13_lv_nmos[ids])*1e6
+let stage1_ua = 1e6*(@n.x1.xstage1.xtail1.xt.nsg13_lv_nmos[ids] + @n.x1.xstage1.xtail2.xt.nsg13_lv_nmos[ids]
++ + @n.x1.xstage1.xtail3.xt.nsg13_lv_nmos[ids] + @n.x1.xstage1.xtail4.xt.nsg13_lv_nmos[ids]
++ + @n.x1.xstage1.xtail5.xt.nsg13_lv_nmos[ids] + @n.x1.xstage1.xtail6.xt.nsg13_lv_nmos[ids]
++ + @n.x1.xstage1.xtail7.xt.nsg13_lv_nmos[ids] + @n.x1.xstage1.xtail8.xt.nsg13_lv_nmos[ids]
++ + @n.x1.xstage1.xtail9.xt.nsg13_lv_nmos[ids] + @n.x1.xstage1.xtail10.xt.nsg13_lv_nmos[ids])
+let stage2_ua = 1e6*(@n.x1.xstage2.xtail1.xt.nsg13_lv_nmos[ids] + @n.x1.xstage2.xtail2.xt.nsg13_lv_nmos[ids]
++ + @n.x1.xstage2.xtail3.xt.nsg13_lv_nmos[ids] + @n.x1.xstage2.xtail4.xt.nsg13_lv_nmos[ids]
++ + @n.x1.xstage2.xtail5.xt.nsg13_lv_nmos[ids] + @n.x1.xstage2.xtail6.xt.nsg13_lv_nmos[ids]
++ + @n.x1.xstage2.xtail7.xt.nsg13_lv_nmos[ids] + @n.x1.xstage2.xtail8.xt.nsg13_lv_nmos[ids]
++ + @n.x1.xstage2.xtail9.xt.nsg13_lv_nmos[ids] + @n.x1.xstage2.xtail10.xt.nsg13_lv_nmos[ids])
+let stage3_ua = 1e6*(@n.x1.xstage3.xtail1.xt.nsg13_lv_nmos[ids] + @n.x1.xstage3.xtail2.xt.nsg13_lv_nmos[ids]
++ + @n.x1.xstage3.xtail3.xt.nsg13_lv_nmos[ids] + @n.x1.xstage3.xtail4.xt.nsg13_lv_nmos[ids]
++ + @n.x1.xstage3.xtail5.xt.nsg13_lv_nmos[ids] + @n.x1.xstage3.xtail6.xt.nsg13_lv_nmos[ids]
++ + @n.x1.xstage3.xtail7.xt.nsg13_lv_nmos[ids] + @n.x1.xstage3.xtail8.xt.nsg13_lv_nmos[ids]
++ + @n.x1.xstage3.xtail9.xt.nsg13_lv_nmos[ids] + @n.x1.xstage3.xtail10.xt.nsg13_lv_nmos[ids])
+let amplifier_ua = stage1_ua + stage2_ua + stage3_ua
+if amplifier_ua lt 100
+  echo "error: amplifier tail currents not found"
+  quit 1
+end
+* keep both figures past the change of plot
+set pair_op = "$&pair_ua"
+set amplifier_op = "$&amplifier_ua"
+
 tran 2p 55.6n 0 5p
 
 * pattern, with four lead-in bits
@@ -111,7 +149,14 @@ let ivdda_ua = -iavg_a*1e6 - 10
 let ivddd_ua = -iavg_d*1e6
 echo "delay_ps = $&delay_ps"
 echo "jitter_ps = $&jitter_ps"
+* the converter and inverter take the rest of both supplies, averaged over the data
+let pair_ua = $pair_op
+let amplifier_ua = $amplifier_op
+let converter_ua = ivdda_ua - pair_ua - amplifier_ua + ivddd_ua
 echo "ivdda_ua = $&ivdda_ua"
 echo "ivddd_ua = $&ivddd_ua"
+echo "pair_ua = $&pair_ua"
+echo "amplifier_ua = $&amplifier_ua"
+echo "converter_ua = $&converter_ua"
 .endc
 .end
