@@ -128,19 +128,47 @@ Limiting amplifier bandwidth on the extracted core (open)
    extracted core, so the chain's bandwidth is not what limits the receiver
    at these rates.
 
-Limiting amplifier gain below the 26 dB aimed for (open)
+Limiting amplifier gain at ff_hot, and below the 26 dB aimed for (open)
    The chain from the slicer input to the converter's input gives 21.0 dB at
-   tt and ss_cold and 18.9 dB at ff_hot (post_amp, schematic), against at
-   least 20 dB at ss_cold and 26 dB aimed for. Three 4.5 kohm stages of
-   100 uA each, with 2 um pairs, give 1.57 GHz at ss_cold within the 0.3 mA
-   budget. With 4.7 kohm loads the receiver bench gave 22.3 dB at 1.54 GHz.
-   In the scratch bench, 80 uA stages with 5.3 kohm loads gave 21.7 dB at
-   1.50 GHz and with 6.6 kohm loads 26.6 dB at 1.05 GHz, and a fourth 80 uA
-   stage, with 4.2 kohm loads, gave 21.0 dB at 1.64 GHz for 320 uA, over the
-   budget. At ff_hot the
-   gain is lower, because the tail currents come from the fixed reference
-   while the loads are at bcs and
-   the devices' transconductance falls with temperature.
+   tt and ss_cold and 18.9 dB at ff_hot on the extracted core (post_amp in
+   the clean-clone CI run of commit 7fb7cba), against at least 20 dB at every
+   corner and 26 dB aimed for. Per stage the gain is 1.97 at ss_cold and 1.59
+   at ff_hot. The tails come from the fixed 10 uA reference, so at 85 C the
+   pairs' gm/Id falls with kT/q (about 24% from 0 C), and the rppd loads are
+   at bcs (the limiting level falls from 0.43 V to 0.34 V). The first pair
+   gives most at ff_hot (2.20 against 1.46), so the loss is the three stages'.
+   Three changes were tried on the schematic in a scratch copy of the
+   receiver (``signoff sim signoff/photon.toml post_amp --corner
+   ff_hot,ss_cold,tt --schematic``):
+
+   * Stage loads of 19 um (5.0 kohm) in place of 17 um: 21.3 dB at ff_hot,
+     but 1.42 GHz at ss_cold, and every stage's output sits about 25 mV
+     lower (half the tail current times the added resistance), more than
+     the second stage's tail keeps at the crossing ss_1v14_85c.
+   * Stage pairs of 3 um in place of 2 um: 21.9 dB at ff_hot, but 1.19 GHz
+     at ss_cold.
+   * Stage loads of 18 um (4.75 kohm): 20.1 dB at ff_hot and 22.3 dB at
+     ss_cold, but 1.49 GHz at ss_cold on the schematic, and the second
+     stage's tail keeps 2.3 mV above saturation at the crossing ss_1v14_85c
+     against 13.5 mV now (slicer_levels, ``signoff sim
+     benches/crossings/crossings.toml slicer_levels --corner
+     ss_1v14_85c,ss_cold --schematic``; 24.5 mV against 35.4 mV at
+     ss_cold).
+
+   Earlier tries for the 26 dB aim, at ss_cold: with 4.7 kohm loads the
+   receiver bench gave 22.3 dB at 1.54 GHz; in the scratch bench, 80 uA
+   stages with 5.3 kohm loads gave 21.7 dB at 1.50 GHz and with 6.6 kohm
+   loads 26.6 dB at 1.05 GHz, and a fourth 80 uA stage, with 4.2 kohm loads,
+   gave 21.0 dB at 1.64 GHz for 320 uA, over the 0.3 mA budget.
+
+   With a fixed tail current the gain falls with temperature, and any change
+   that restores it at ff_hot costs the bandwidth or the tail headroom at the
+   slow corner. A tail current that rises with absolute temperature (a
+   constant-gm bias for the amplifier's tails) would hold gm times R across
+   the corners; it is a change to the bias block and is not built. The row
+   amplifier_gain stays in signoff/pending with 18.9 dB at ff_hot. Every link
+   row is met at ff_hot on the extracted core, so this gain is not what limits
+   the receiver there.
 
 Lost zero after overload
    A 16 um by 0.2 um first pair with 6 kohm loads loaded each input with about
