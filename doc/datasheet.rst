@@ -7,60 +7,28 @@ and delivers a logic-level bit, and it sets its own decision threshold at
 start-up. An inverter shunt-feedback TIA, whose feedback is an rppd resistor in
 parallel with a triode NMOS, drives a slicer against a matched replica stage.
 The triode NMOS sets the transimpedance with no light and takes over at large
-signals, so a 200 uA input does not saturate the stage. A 6-bit bipolar current
-DAC at the replica's input nulls the offset between the two stages with no
-light, then places the threshold at half of the nominal 20 uA signal. A
-successive-approximation logic block (rx_cal) runs that calibration from a
-100 MHz clock.
+signals, so a 200 uA input does not saturate the stage. The slicer's first
+pair is followed by a limiting amplifier of three resistively loaded NMOS
+pairs and a converter whose levels do not follow its tail, which carry the
+receiver from 12 uA to 1 mA p-p and to 2.5 Gb/s. A 6-bit bipolar current DAC
+at the replica's input nulls the offset between the two stages, amplifier
+included, with no light, then places the threshold at half of the nominal
+20 uA signal. A successive-approximation logic block (rx_cal) runs that
+calibration from a 100 MHz clock and reads the slicer through the capture
+flop.
 
 .. image:: images/rx_core_layout.png
    :width: 100%
 
 The picture shows the drawn core (TIA, replica with its 75 fF dummy, and
-slicer), 2147.5 um2. The bias, DAC, gate bias and logic blocks are not drawn.
+slicer with its amplifier), 2912.7 um2. The bias, DAC, gate bias and logic
+blocks are not drawn.
 
 Pins
 ----
 
-.. list-table::
-   :header-rows: 1
-
-   * - Pin
-     - Direction
-     - Description
-   * - vdda
-     - supply
-     - Analog supply, 1.14 to 1.26 V
-   * - vddd
-     - supply
-     - Slicer output inverters and logic, same range as vdda
-   * - vss
-     - ground
-     - One ground, which taps the substrate
-   * - pd
-     - analog in
-     - Photodiode anode. The cathode is on vdda, and light pushes current into pd
-   * - ibias
-     - analog in
-     - 10 uA reference current, sunk from the chip's trimmed reference
-   * - vg_code[3:0]
-     - static in
-     - Gate code of the feedback NMOS. Use code 4 at every corner
-   * - clk
-     - in
-     - 100 MHz calibration clock
-   * - rst_n
-     - in
-     - Active-low reset. Calibration starts when it rises
-   * - dout
-     - out
-     - Received bit, high while the photocurrent exceeds the threshold
-   * - cal_done
-     - out
-     - Calibration finished with both checks clean
-   * - cal_err
-     - out
-     - Offset out of range, or light seen during calibration
+The pin table is in the README, section "Pins". Use gate code 4 at every
+corner and at every rate from 1.25 to 2.5 Gb/s: no rate mode is needed.
 
 Operating conditions
 --------------------
@@ -77,9 +45,9 @@ Operating conditions
    * - Photodiode
      - 75 fF at the operating bias, cathode on vdda
    * - Photocurrent
-     - 0 to 20 uA p-p nominal, up to 200 uA p-p without errors
+     - 20 uA p-p nominal; 12 uA to 1 mA p-p without errors
    * - Data rate
-     - 1.25 Gb/s (1.6 Gb/s is met as a stretch figure)
+     - 1.25 Gb/s; 1.6 and 2.5 Gb/s without errors, same gate code and calibration
    * - ibias
      - 10 uA
    * - Calibration clock
@@ -88,15 +56,18 @@ Operating conditions
 Performance
 -----------
 
-Every figure below comes from one run of ``signoff run signoff/photon.toml``
-(``make test``) on a clean clone, which ended SIGNOFF PASS. The corners are tt
-(1.20 V, 27 C), ss_cold (ss, 1.14 V, 0 C, resistors and capacitors wcs) and
-ff_hot (ff, 1.26 V, 85 C, bcs), and vddd follows vdda. "Extracted core" means
-that the TIA, replica and slicer come from the drawn layout with its wiring
+Every figure in the first two tables comes from one run of ``signoff run
+signoff/photon.toml`` in ``make test``, run by ``.ci/run`` on a clean clone of
+commit 7fb7cba with an empty HOME on 2026-12-23. The corners are tt (1.20 V,
+27 C), ss_cold (ss, 1.14 V, 0 C, resistors and capacitors wcs) and ff_hot
+(ff, 1.26 V, 85 C, bcs), and vddd follows vdda. "Extracted core" means that
+the TIA, replica and slicer come from the drawn layout with its wiring
 capacitance, while the bias, DAC and gate bias blocks and the standard cells
-are schematics. The power limit holds at tt only, and the other two corners are
-given for reference. The noise is from .noise, because ngspice's devices are
-silent in a transient run.
+are schematics. The power limit holds at tt only, and the other two corners
+are given for reference. The noise is from .noise, because ngspice's devices
+are silent in a transient run.
+
+The specification's rows:
 
 .. list-table::
    :header-rows: 1
@@ -119,8 +90,8 @@ silent in a transient run.
    * - Eye width at the error counter, 20 uA (UI)
      -
      - 0.969
-     - 0.859
-     - 0.922
+     - 0.953
+     - 0.984
      - extracted core
      - link20
    * - PRBS7 errors, 1.25 Gb/s, 200 uA p-p
@@ -132,15 +103,15 @@ silent in a transient run.
      - link200
    * - Eye width at 200 uA (UI)
      -
-     - 0.563
-     - 0.563
-     - 0.484
+     - 0.719
+     - 0.594
+     - 0.672
      - extracted core
      - link200
    * - Recovery after the longest run of ones, 200 uA (ps)
      -
-     - 194
-     - 343
+     - 193
+     - 345
      - 148
      - extracted core
      - link200
@@ -149,6 +120,13 @@ silent in a transient run.
      - 0
      - 0
      - 0
+     - extracted core
+     - link1g6
+   * - Eye width at 1.6 Gb/s (UI)
+     -
+     - 0.953
+     - 0.938
+     - 0.969
      - extracted core
      - link1g6
    * - Transimpedance at 10 MHz (kohm)
@@ -160,30 +138,30 @@ silent in a transient run.
      - ac
    * - -3 dB bandwidth (MHz)
      - at least 900
-     - 2066
-     - 1271
-     - 2657
+     - 2028
+     - 1254
+     - 2608
      - extracted core
      - ac
    * - Input-referred noise to 1 GHz (uA rms)
      - at most 0.6
-     - 0.218
-     - 0.235
-     - 0.233
+     - 0.216
+     - 0.232
+     - 0.232
      - extracted core
      - noise
    * - TIA loop phase margin (deg)
      - at least 55
      - 69.4
      - 67.0
-     - 74.3
+     - 74.2
      - extracted core
      - loop
    * - Replica loop phase margin (deg)
      - at least 55
-     - 72.9
-     - 70.8
-     - 78.0
+     - 72.6
+     - 70.6
+     - 77.7
      - extracted core
      - loop
    * - Start-up settling after a 1 us ramp (ns)
@@ -195,23 +173,30 @@ silent in a transient run.
      - startup
    * - Threshold error, worst of 20 mismatch samples (uA)
      - at most 1.5
-     - 0.58
-     - 0.84
-     - 0.61
+     - 0.77
+     - 1.01
+     - 0.91
      - extracted core
      - threshold
-   * - Offset before calibration, 20 samples (uA)
+   * - Offset before calibration, 20 samples, measured (uA)
      -
-     - -3.5 to 3.5
-     - -2.5 to 4.5
-     - -6.5 to 3.5
+     - -2.7 to 1.5
+     - -1.3 to 2.3
+     - -4.4 to 3.3
      - extracted core
      - threshold
-   * - Power while receiving, both supplies (mW)
+   * - Power while receiving, both supplies, 20 uA (mW)
      - at most 8 at tt
-     - 1.12
-     - 0.62
-     - 2.22
+     - 1.37
+     - 0.83
+     - 2.53
+     - extracted core
+     - link20
+   * - Calibration code after calibration (null + 10, half set)
+     -
+     - 42
+     - 41
+     - 43
      - extracted core
      - link20
    * - Calibration done and clean when the data starts
@@ -220,105 +205,272 @@ silent in a transient run.
      - 1
      - 1
      - extracted core
-     - link20, link200, link1g6
-   * - Model bandwidth against the transistors (%)
+     - all six link benches
+   * - Model bandwidth against the extracted transistors (%)
      - at most 15
-     - 0.96
-     - 0.73
-     - 1.32
+     - 0.01
+     - 4.26
+     - 3.93
      - model
      - model
-   * - PRBS15 vertical eye opening (%, stretch)
+   * - PRBS15 vertical eye about the threshold, 1.5 uA error applied (%, stretch)
      - at least 60
-     - 88.7
-     - 88.1
-     - 86.9
+     - 73.1
+     - 72.5
+     - 71.7
      - model
      - model
+   * - Errors at the model's output, PRBS15
+     -
+     - 0
+     - 0
+     - 0
+     - model
+     - model
+
+The offset before calibration is the photocurrent that balances tia_out and
+rep_out at code 32 with half low, found by simulation in each mismatch
+sample. The model's PRBS15 eye is measured about the decision threshold with
+1.5 uA of threshold error applied as an offset at every corner, which is the
+specification's limit and above the worst error of each corner's samples
+(0.77, 1.01 and 0.91 uA); errors are counted at the model's output.
+
+The project's own rows (``signoff/photon.toml``, not among the
+specification's limits), with the limiting amplifier:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 14 10 10 10 12 10
+
+   * - Figure
+     - Limit
+     - tt
+     - ss_cold
+     - ff_hot
+     - Netlist
+     - Bench
+   * - PRBS7 errors, 1.25 Gb/s, 12 uA p-p (sensitivity)
+     - 0
+     - 0
+     - 0
+     - 0
+     - extracted core
+     - link12
+   * - Eye width at 12 uA (UI)
+     -
+     - 0.547
+     - 0.516
+     - 0.563
+     - extracted core
+     - link12
+   * - PRBS7 errors, 1.25 Gb/s, 1 mA p-p (overload)
+     - 0
+     - 0
+     - 0
+     - 0
+     - extracted core
+     - link1m
+   * - Eye width at 1 mA (UI)
+     -
+     - 0.609
+     - 0.375
+     - 0.609
+     - extracted core
+     - link1m
+   * - Recovery after the longest run of ones, 1 mA (ps)
+     -
+     - 272
+     - 513
+     - 183
+     - extracted core
+     - link1m
+   * - Power while receiving at 1 mA, both supplies (mW)
+     -
+     - 1.85
+     - 1.39
+     - 2.79
+     - extracted core
+     - link1m
+   * - PRBS7 errors, 2.5 Gb/s, 20 uA p-p, gate code 4 (rate)
+     - 0
+     - 0
+     - 0
+     - 0
+     - extracted core
+     - link2g5
+   * - Eye width at 2.5 Gb/s (UI)
+     -
+     - 0.922
+     - 0.844
+     - 0.953
+     - extracted core
+     - link2g5
+   * - Power while receiving at 2.5 Gb/s (mW)
+     -
+     - 1.43
+     - 0.89
+     - 2.60
+     - extracted core
+     - link2g5
+   * - Calibration done and clean, 12 uA, 1 mA and 2.5 Gb/s
+     - 1
+     - 1
+     - 1
+     - 1
+     - extracted core
+     - link12, link1m, link2g5
+   * - Sensitivity at a bit error ratio of 1e-12, estimate (uA p-p)
+     -
+     - 12.3
+     - 12.6
+     - 12.5
+     - estimate
+     - threshold, noise
+   * - Amplifier gain, slicer input to converter input (dB)
+     - at least 20
+     - 21.0
+     - 21.0
+     - **18.9, missed**
+     - extracted core
+     - post_amp
+   * - First pair gain alone
+     -
+     - 1.95
+     - 1.46
+     - 2.20
+     - extracted core
+     - post_amp
+   * - Amplifier -3 dB bandwidth (GHz)
+     - at least 1.5 at ss_cold
+     - 1.22
+     - **1.08, missed**
+     - 1.40
+     - extracted core
+     - post_amp
+   * - Converter input at full limiting, light and dark side (mV)
+     -
+     - +417, -414
+     - +408, -432
+     - +363, -339
+     - extracted core
+     - post_amp
+   * - Amplifier offset referred to the photocurrent, 20 samples (uA)
+     - 3 at 3 sigma aimed
+     - -4.3 to 5.0, sigma 2.6
+     -
+     -
+     - extracted core
+     - post_amp
+   * - Load on pd outside the TIA stage (fF)
+     -
+     - 102.4
+     - 100.9
+     - 105.2
+     - extracted core
+     - input_load
+   * - Load on rep_in outside the replica stage (fF)
+     -
+     - 138.5
+     - 137.6
+     - 142.7
+     - extracted core
+     - input_load
+   * - Replica input load above the photodiode side (%)
+     -
+     - 35.3
+     - 36.4
+     - 35.6
+     - extracted core
+     - input_load
+
+The two missed rows and the amplifier's offset stay in signoff/pending, each
+with three recorded attempts in :doc:`failures`. The amplifier's offset is
+nulled by the calibration with the rest; the threshold error rows above
+include it.
+
+The sensitivity at a bit error ratio of 1e-12 is an estimate, not a
+simulation: the threshold (10 uA), plus the corner's worst calibrated
+threshold error, plus 7.03 times the input-referred noise. It takes settled
+levels, so it leaves out the eye closure from intersymbol interference, and
+the noise is referred at the first pair's outputs, so it leaves out the three
+amplifier stages after it. The link12 bench, which has no noise, is
+error-free at 12 uA at every corner.
+
+The slicer's currents and its decision delay come from the block bench
+decision_delay on the schematic, with an ideal 10 uA reference on ntail, the
+flip-flop and output buffer on a supply of their own, and a 50 mV p-p
+PRBS7 input (``signoff sim benches/blocks/blocks.toml decision_delay --corner
+tt,ss_cold,ff_hot``, with the bench as committed after 7fb7cba). The budgets
+hold at tt. The whole receiver draws 1.37 mW at tt (link20 above), within
+the 1.5 mW budgeted.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 14 10 10 10 12 10
+
+   * - Figure
+     - Limit
+     - tt
+     - ss_cold
+     - ff_hot
+     - Netlist
+     - Bench
+   * - Delay, amplifier output to slicer output, rising / falling (ps)
+     - at most 200 at ss_cold
+     - 164 / 182
+     - 191 / 187
+     - 143 / 198
+     - schematic
+     - decision_delay
+   * - First pair current (uA)
+     -
+     - 39.8
+     - 24.6
+     - 61.8
+     - schematic
+     - decision_delay
+   * - Amplifier stages' current (uA)
+     - at most 300 at tt
+     - 292.9
+     - 272.9
+     - 312.3
+     - schematic
+     - decision_delay
+   * - Converter and output inverter current, over PRBS7 data (uA)
+     - at most 200 at tt
+     - 187.8
+     - 156.3
+     - 233.9
+     - schematic
+     - decision_delay
+
+The converter's levels and their margins to its tail's saturation and to the
+output inverter's thresholds, at every corner and crossing, are in
+:doc:`failures`, section "Slicer".
 
 The calibration logic passes its testbench (0 failures, 0 unknown outputs
 after reset in Icarus) as RTL and as the routed gate-level netlist. Through
 the OpenROAD flow on sg13g2_stdcell with a 5% derate at 100 MHz, its worst
-setup slack is 6.81 ns (slow Liberty corner), its worst hold slack 0.112 ns
+setup slack is 6.80 ns (slow Liberty corner), its worst hold slack 0.115 ns
 (fast), and the routed block has no DRC or antenna violation.
 
 The crossings of process with the other corners' supply and temperature, and
-of the passives against the transistors, are in :doc:`crossings`. Every figure
-there meets its limit. The schematic and the extracted core are compared in
-:doc:`extracted`.
+of the passives against the transistors, are in :doc:`crossings`. The
+schematic and the extracted core are compared in :doc:`extracted`.
 
 Calibration
 -----------
 
-After rst_n rises, rx_cal releases its logic two clock edges later and tries
-each bit of the DAC code from the MSB down, four cycles a bit. It keeps a bit
-while the slicer output stays high with no light, because the threshold is
-then still below the dark level. The result, the null, leaves the threshold
-between -1 and 0 uA. Two checks follow, each after four cycles of settling and
-over 16 samples of the slicer output.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Step
-     - Cycles
-     - Code
-     - half
-     - Slicer must read
-   * - Reset release
-     - 2
-     - 32
-     - 0
-     -
-   * - Search, six bits
-     - 24
-     - trial codes from 32
-     - 0
-     - (decides each bit)
-   * - Settle below the null
-     - 4
-     - null - 2 (0 at the least)
-     - 0
-     -
-   * - Check below the null
-     - 16
-     - null - 2
-     - 0
-     - high in every sample
-   * - Settle above the dark level
-     - 4
-     - null + 10
-     - 1
-     -
-   * - Check above the dark level
-     - 16
-     - null + 10
-     - 1
-     - low in every sample
-
-The whole sequence takes 66 cycles, 660 ns at 100 MHz. cal_done rises when
-both checks are clean. cal_err is set by a low sample below the null (data
-light lifted the null), a high sample above the dark level (light present), or
-a null of 0 or above 53, where the code saturates. The final threshold lies
-between 9.5 and 10.5 uA above the dark level, before mismatch.
-
-You must hold rst_n low for at least 1 us after both supplies are valid, so
-that the DAC's bias nodes settle well within 1 mV before the search starts,
-and keep the light off during calibration. PRBS light during the search is
-flagged by one of the two checks. Constant light cannot be told from an
-offset, and it is caught only by the range check. Light that stops right after
-the search can still lift the null by up to two codes and pass both checks,
-which leaves the threshold up to 2.5 uA high.
+The calibration sequence, its steps and its limits are in the README, section
+"Calibration". It takes 66 cycles, 660 ns at 100 MHz, and needs rst_n held
+low for at least 1 us after both supplies are valid and the light off.
 
 .. image:: images/calibration.png
 
 The plot shows the DAC code and the flags of the link bench at tt, on the
 extracted core, before the data starts at 760 ns. The search ends at a null of
-31, the code steps to 29 for the check below the null and then to 41 with
-half set, and cal_done rises at about 715 ns.
-
-The reference current of the benches is ideal. On silicon the reference's trim
-tolerance moves the threshold by ten DAC steps times that tolerance.
+32, the code steps to 30 for the check below the null and then to 42 with
+half set, and cal_done rises at about 716 ns.
 
 Curves
 ------
@@ -327,16 +479,19 @@ The curves come from the same sign-off run, drawn by ``doc/plots.py``
 (``make datasheet``). The transimpedance and the input-referred noise density
 are from the ac and noise benches on the extracted core at each corner. The
 20 uA eye is the slicer's input (rep_out minus tia_out) in the link bench at
-tt, on the extracted core, folded over two unit intervals. The PRBS15 eye is
-the model's slicer input over a whole PRBS15 period with the input-referred
-noise added, at tt, drawn as a density of samples. The threshold errors are
-the 60 mismatch samples of the threshold bench, on the extracted core.
+tt, and the 12 uA eye the same at ss_cold, both on the extracted core, folded
+over two unit intervals. The PRBS15 eye is the model's slicer input over a
+whole PRBS15 period with the input-referred noise added, at tt, drawn as a
+density of samples. The threshold errors are the 60 mismatch samples of the
+threshold bench, on the extracted core.
 
 .. image:: images/transimpedance.png
 
 .. image:: images/noise_density.png
 
 .. image:: images/eye_link20.png
+
+.. image:: images/eye_link12.png
 
 .. image:: images/eye_prbs15_model.png
 

@@ -337,13 +337,14 @@ Review of the second phase
        near 1.3 GHz there, and a resistively loaded pair that limits at 0.2 V
        a side gives at most about 3.
      - serious
-     - At least 20 dB (26 dB aimed for) and 1.5 GHz at ss_cold, first pair
-       included. The design gives 21.0 dB at ss_cold, and 1.57 GHz on the
-       schematic but 1.08 GHz on the extracted core. The bandwidth on the
-       extracted core, the 26 dB and the amplifier's offset target are not
-       met, see :doc:`failures`.
-     - post_amp at every corner on the extracted core (rows amplifier_gain
-       and amplifier_bandwidth at ss_cold, gain, limit and offset with
+     - At least 20 dB at every corner (26 dB aimed for) and 1.5 GHz at
+       ss_cold, first pair included. The design gives 21.0 dB at tt and
+       ss_cold but 18.9 dB at ff_hot, and 1.57 GHz at ss_cold on the
+       schematic but 1.08 GHz on the extracted core. The gain at ff_hot, the
+       bandwidth on the extracted core, the 26 dB and the amplifier's offset
+       target are not met, see :doc:`failures`.
+     - post_amp at every corner on the extracted core (row amplifier_gain at
+       every corner, amplifier_bandwidth at ss_cold, limit and offset with
        samples reported), and the three link rows above.
 
 Transistor-level calibration under light
@@ -353,7 +354,7 @@ Transistor-level calibration under light
 with PRBS7 light at 20 uA p-p from time zero through the whole sequence
 (``benches/cal_light/cal_light.sp``, run by ``signoff sim`` on
 ``benches/crossings/crossings.toml``). The light lifted the null to 48 codes,
-against 31 in the dark at tt (link20), and the logic ended at code 58 with half
+against 31 in the dark at tt (link20, in the run of that time), and the logic ended at code 58 with half
 set, cal_err high and cal_done low at 750 ns. The threshold after the add sat
 near 27 uA, above the 20 uA peak, so the check above the dark level could not
 see the light, and the check below the null flagged it.

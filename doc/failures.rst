@@ -69,13 +69,15 @@ Slow converter with the first mirror ratio
 Limiting amplifier offset (open)
    The limiting amplifier after the first pair should keep its offset, referred
    to the photocurrent, within 3 uA at 3 sigma, so that it takes little of the
-   DAC's range. The post_amp block bench (``signoff sim
-   benches/blocks/blocks.toml post_amp --corner tt,ss_cold,ff_hot``, 20
-   mismatch samples at each corner, schematic) finds the photocurrents that
+   DAC's range. The post_amp bench (``signoff sim signoff/photon.toml
+   post_amp --corner tt,ss_cold,ff_hot --schematic``, 20 mismatch samples at
+   each corner) finds the photocurrents that
    balance the first pair and the amplifier's output and prints their
    difference. The design gives a sigma of 2.8 to 3.5 uA, about 10 uA at
-   3 sigma, because the first stage's 2 um by 0.13 um pair sees only the first
-   pair's gain of 1.5 to 2.2 ahead of it. The kit's threshold mismatch
+   3 sigma (2.6 uA over the 20 samples at tt of the row amplifier_offset in
+   the clean-clone CI run of commit 7fb7cba, extracted core), because the
+   first stage's 2 um by 0.13 um pair sees only the first pair's gain of 1.5
+   to 2.2 ahead of it. The kit's threshold mismatch
    (3.9 mV um) makes that pair's offset near 11 mV. Three larger first stages
    were tried in a scratch copy of the block bench that drove the slicer alone
    from 0.61 V inputs, each with 12 to 20 samples at the corner named. Offsets
@@ -208,6 +210,20 @@ Unit gain at ss_cold
    before, dac_noise). Before the fix, the receiver's threshold error was at
    most 0.81 uA over 60 samples on the schematic; the figure after it, on the
    extracted core, is in the README's table.
+
+Threshold error follows the null at ss_cold (open, within the limit)
+   With the limiting amplifier in the slicer, the worst threshold error after
+   calibration at ss_cold rose from 0.84 uA to 1.01 uA over its 20 mismatch
+   samples on the extracted core (threshold, clean-clone CI runs before and
+   after the amplifier; limit 1.5 uA). The amplifier's offset, about 2.6 uA
+   sigma referred to the photocurrent, spreads the nulls wider: codes 34 to
+   46 at ss_cold. In that run the error falls by 0.13 uA a code of null at
+   ss_cold (correlation -0.76), against 0.05 uA at tt and 0.06 uA at ff_hot,
+   so the ten-step add is not the same current at every null. Which part
+   changes with the code (the DAC's step at the replica's operating point, or
+   the replica's gain as its input current moves) has not been isolated; the
+   drawn DAC with its output cascode comes next and will be measured against
+   this figure.
 
 Testbenches
 -----------

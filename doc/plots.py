@@ -83,9 +83,9 @@ def noise(runs, images):
     save(figure, images, "noise_density.png")
 
 
-# Slicer input folded on the unit interval
-def eye(runs, images):
-    path = os.path.join(run_folder(runs, "tt", "link20"), "slicer_input.txt")
+# Slicer input folded on two unit intervals
+def eye(runs, images, bench, corner, amplitude, name):
+    path = os.path.join(run_folder(runs, corner, bench), "slicer_input.txt")
     time, value = table(path, ("time", "slicer_input"))
     keep = time >= DATA_START_S
     time, value = time[keep] - DATA_START_S, value[keep] * 1000
@@ -99,8 +99,8 @@ def eye(runs, images):
     axes.set_xlabel("Time (ps)")
     axes.set_ylabel("rep_out - tia_out (mV)")
     axes.grid(True, alpha=0.3)
-    axes.set_title("Slicer input, PRBS7 at 1.25 Gb/s, 20 uA, tt, extracted core")
-    save(figure, images, "eye_link20.png")
+    axes.set_title(f"Slicer input, PRBS7 at 1.25 Gb/s, {amplitude}, {corner}, extracted core")
+    save(figure, images, name)
 
 
 # PRBS15 eye of the model as a density
@@ -174,7 +174,8 @@ def main():
     os.makedirs(images, exist_ok=True)
     transimpedance(runs, images)
     noise(runs, images)
-    eye(runs, images)
+    eye(runs, images, "link20", "tt", "20 uA", "eye_link20.png")
+    eye(runs, images, "link12", "ss_cold", "12 uA", "eye_link12.png")
     model_eye(runs, images)
     calibration(runs, images)
     threshold(runs, images)
