@@ -38,12 +38,13 @@ Converter tail out of saturation (closed)
    0.40 V at ff_hot. The converter now takes its inputs from the limiting
    amplifier, whose outputs sit one fixed drop (the tail current times half a
    load) below vdda, and its pair works into two PMOS diodes whose mirror
-   copies alone drive conv. At ss_cold t3 is 0.231 V, 60 mV above its units'
-   saturation voltage, and the lowest amplifier tail (second stage) keeps
-   35 mV (slicer_levels on the schematic, ``signoff sim
-   benches/crossings/crossings.toml slicer_levels --corner ss_cold
-   --schematic``). The crossings table gives the same margins at every
-   crossing.
+   copies alone drive conv. At ss_cold t3 sits at 0.214 to 0.219 V, 48 mV
+   above its units' saturation voltage, and the lowest amplifier tail (second
+   stage) keeps 35 mV (slicer_levels on the schematic, ``signoff sim
+   benches/crossings/crossings.toml slicer_levels --corner tt,ss_cold,ff_hot
+   --schematic``). At the crossings (:doc:`crossings`, ``make crossings``) the
+   least is at ss_1v14_85c: 15.0 mV for t3 and 13.5 mV for the second stage's
+   tail, both still in saturation.
 
 Converter low level above the output inverter's threshold (closed)
    At ff_hot the first converter's low level was 0.434 V against the first
@@ -51,10 +52,11 @@ Converter low level above the output inverter's threshold (closed)
    in the dark. A longer NMOS lowered the threshold in this kit (0.239 V at
    0.3 um, 0.200 V at 0.5 um). The new converter pulls conv to vss through
    an NMOS mirror and to vdda through a PMOS mirror, so its levels no longer
-   depend on t3. conv now swings from 0.020 to 1.130 V at ss_cold and from
-   0.059 to 1.200 V at ff_hot, at least 314 mV inside the output inverter's
-   NMOS threshold and 229 mV inside its PMOS threshold at every corner
-   (slicer_levels, same run).
+   depend on t3. conv now swings from 0.022 to 1.123 V at ss_cold and from
+   0.057 to 1.179 V at ff_hot, at least 316 mV inside the output inverter's
+   NMOS threshold and 208 mV inside its PMOS threshold at every corner
+   (slicer_levels, same run), and at least 305 mV and 208 mV at every
+   crossing, both least at ff_1v14_85c.
 
 Slow converter with the first mirror ratio
    The first cut of the new converter had eight tail units and 1:2 copies
@@ -63,8 +65,10 @@ Slow converter with the first mirror ratio
    falling one at ss_cold, against 200 ps. A 1:2 copy into the NMOS mirror
    also held 240 uA in one static state. The NMOS mirror's branch is now a
    1:1 copy into a 1 um diode, the tail has ten units, and the pull-down copy
-   is 2.3 times its diode, which gives 193 ps and 189 ps at ss_cold within
-   the 0.2 mA budget at tt.
+   is 2.3 times its diode. The committed slicer gives 191 ps and 187 ps at
+   ss_cold, and the converter with its output inverter draws 187.8 uA at tt
+   against the 0.2 mA budget (decision_delay, ``signoff sim
+   benches/blocks/blocks.toml decision_delay --corner tt,ss_cold,ff_hot``).
 
 Limiting amplifier offset (open)
    The limiting amplifier after the first pair should keep its offset, referred

@@ -9,6 +9,8 @@ import tomllib
 
 # Benches that probe a block's inner nodes by name and so run on the schematic
 SCHEMATIC_BENCHES = ("slicer_levels",)
+# benches of the configuration that make crossings does not run (make cal-light runs this one)
+OWN_TARGET_BENCHES = ("cal_light",)
 
 
 def fail(message):
@@ -28,7 +30,7 @@ def read_config(path):
         rows += limits.get("spec", [])
         included_corners += [corner["name"] for corner in limits.get("corner", [])]
     rows += config.get("spec", [])
-    benches = [bench["name"] for bench in config.get("bench", [])]
+    benches = [bench["name"] for bench in config.get("bench", []) if bench["name"] not in OWN_TARGET_BENCHES]
     return config.get("corner", []), included_corners, benches, rows, config.get("cell", [])
 
 
