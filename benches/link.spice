@@ -22,7 +22,12 @@ set num_threads=1
 save v(dout) v(cal_done) v(cal_err) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(half)
 + v(vdda_pin) v(vddd_pin) i(vvdda) i(vvddd) v(pd) v(xrx.xcore.tia_out) v(xrx.xcore.rep_out)
 let stop_time = t_data_end + 12n
-tran 20p $&stop_time 0 50p
+* The step limit acts only in quiet stretches: the corners of the clock and of the
+* photocurrent record set a time point at every edge, and the truncation-error control
+* sets the step through it. 1 ns gives the same errors, eye, power and recovery as 100 and
+* 200 ps in five link runs (Design failures, section "Testbenches"), in half the time of
+* a 50 ps limit.
+tran 20p $&stop_time 0 1n
 
 * calibration result just before the light starts
 let logic_one = vecmax(v(vddd_pin))

@@ -15,11 +15,13 @@ rvddd vddd_pin vddd 0.5
 vrst rst_src 0 pwl(0 0 2u 0 2.0001u {vddd})
 rrst rst_src rst_n 1k
 
-* Run the clock for the first 50 ns, then only from 50 ns before reset is released until
-* calibration is done, stopping in the low phase. Reset holds every register, so the edges
-* in between would change nothing and cost most of the run time.
-vclk clock_free 0 pulse(0 {vddd} 5n 100p 100p 4.9n 10n)
-bclk clk_src 0 v = (time < 50n || (time > 1.95u && time < 2.702u)) ? v(clock_free) : 0
+* Run the clock for the first 50 ns (5 cycles), then only from 50 ns before reset is
+* released until calibration is done (75 cycles), stopping in the low phase. Reset holds
+* every register, so the edges in between would change nothing and cost most of the run
+* time. Two pulse sources with a pulse count, in series, give the two bursts; a source
+* that ran all the time would still set a time point at every corner of its pulses.
+vclk_reset clock_reset 0 pulse(0 {vddd} 5n 100p 100p 4.9n 10n 5)
+vclk_cal clk_src clock_reset pulse(0 {vddd} 1955n 100p 100p 4.9n 10n 75)
 rclk clk_src clk 200
 
 * Photocurrent sweeps from -12 to 12 uA and back in reset, where the code is 32 with
@@ -45,7 +47,9 @@ iphoto vdda pd pwl(0 0 {sweep_start} 0 {sweep_start + 20n} {-sweep_span}
 set num_threads=1
 save v(cmp) v(vddd_pin) v(cal_done) v(cal_err) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(half)
 + v(xrx.xcore.tia_out) v(xrx.xcore.rep_out)
-tran 20p 3.2u 0 1n
+* The clock's corners set the time points of calibration; the 5 ns limit holds the
+* step in the quiet supply ramp, reset, sweep and ramp, which are linear or settled.
+tran 20p 3.2u 0 5n
 
 * logic levels
 let logic_one = vecmax(v(vddd_pin))

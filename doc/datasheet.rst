@@ -354,9 +354,9 @@ specification's limits), with the limiting amplifier:
      - +363, -339
      - extracted core
      - post_amp
-   * - Amplifier offset referred to the photocurrent, 20 samples (uA)
-     - 3 at 3 sigma aimed
-     - -4.3 to 5.0, sigma 2.6
+   * - Amplifier offset referred to the photocurrent, 3 sigma over 20 samples (uA)
+     - at most 3 at tt
+     - **7.97, missed** (samples -4.3 to 5.0)
      -
      -
      - extracted core
@@ -383,8 +383,8 @@ specification's limits), with the limiting amplifier:
      - extracted core
      - input_load
 
-The two missed rows and the amplifier's offset stay in signoff/pending, each
-with three recorded attempts in :doc:`failures`. The amplifier's offset is
+The three missed rows (gain, bandwidth and offset) stay in signoff/pending,
+each with three recorded attempts in :doc:`failures`. The amplifier's offset is
 nulled by the calibration with the rest; the threshold error rows above
 include it.
 

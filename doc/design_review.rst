@@ -344,8 +344,9 @@ Review of the second phase
        bandwidth on the extracted core, the 26 dB and the amplifier's offset
        target are not met, see :doc:`failures`.
      - post_amp at every corner on the extracted core (row amplifier_gain at
-       every corner, amplifier_bandwidth at ss_cold, limit and offset with
-       samples reported), and the three link rows above.
+       every corner, amplifier_bandwidth at ss_cold, amplifier_offset at 3
+       sigma over 20 samples at tt, limit reported), and the three link rows
+       above.
 
 Transistor-level calibration under light
 ----------------------------------------

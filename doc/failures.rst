@@ -234,8 +234,37 @@ Testbenches
 
 Link bench run time
    With a 5 ps step limit one link run took more than ten minutes. A 50 ps
-   limit, with the simulator's own step control on the edges, gives the same
-   error count in about two minutes.
+   limit, with the simulator's own step control on the edges, gave the same
+   error count in about two minutes. With the limiting amplifier in the core,
+   on the 8-core machine of the clean-clone CI run of commit c238d86, a link
+   run took 4 to 7 minutes under the full load of the sign-off, and the two
+   sign-off runs 336.3 CPU minutes against the 200 allowed (threshold 207,
+   links 103). The 50 ps limit held 27656 time points in a link20 run at tt,
+   most of them in the 700 ns of calibration before the data, where only the
+   clock moves. Runs of the sign-off's own decks, copied from that CI run and
+   changed in one setting each, gave:
+
+   * Step limit 100 ps, 200 ps and 1 ns: 20179, 16501 and 13512 time points
+     in link20 at tt. In link20 and link12 at tt, link2g5 and link1m at
+     ss_cold, all three limits gave the same error count (0), eye, power and
+     recovery as each other: eyes 0.969, 0.547, 0.813 and 0.391 UI. Against
+     the 50 ps limit, link20 and link12 kept their eyes, link2g5 lost one
+     step of 1/64 UI twice over (0.844 to 0.813 UI) and link1m gained one
+     (0.375 to 0.391 UI); power moved by 0.01% and recovery by less than
+     1 ps.
+   * reltol 1e-3 in place of 1e-4: a third fewer time points, but the
+     threshold bench then stopped with "timestep too small" in the
+     photodiode's diode at ff_hot (sample 12), the trap that the tool notes
+     give for the kit at this setting. Not taken.
+   * KLU in place of the default sparse solver: 3% faster, within the noise
+     of the load. Not taken (and the tool notes keep it off for .noise).
+   * trtol 20 in place of 7, in the threshold bench: the same 8323 time
+     points and the same figures. Not taken.
+
+   The link benches now run with a 1 ns limit. The eye is a reported figure
+   whose last digit moves with the step: a run of link2g5 at ss_cold with a
+   20 ps limit is the reference for which of 0.844 and 0.813 UI is closer
+   (see the next entry for its figure).
 
 Threshold bench run time on the extracted core
    A threshold sample took 176 s on the schematic, and the extracted core's
@@ -248,6 +277,18 @@ Threshold bench run time on the extracted core
    the clock edges during reset changed nothing but set the simulator's step. In the sign-off
    run a sample now takes about 70 s, and the receiver's whole sign-off 76
    CPU minutes.
+
+   With the limiting amplifier, a sample took about 207 s under the full load
+   of the CI run of commit c238d86 (128 s alone). The clock source still ran
+   all the time behind its gate, and each corner of its pulses set a time
+   point and restarted the step small, about 15 points every 5 ns through
+   the supply ramp and reset. Two pulse sources with a pulse count, 5 cycles
+   at the start and 75 for calibration, give the same clock with no corners
+   in between, and a 5 ns step limit (1 ns before) holds the quiet stretches:
+   8323 time points against 14793, 106 s against 166 s on a machine with four
+   runs at once. Error, threshold and offset moved by at most 0.0004 uA in
+   three samples (tt sample 1, ss_cold sample 2, ff_hot sample 12), for
+   example 0.44835 to 0.44845 uA at tt.
 
 Model bench traps
    Several ngspice and OpenVAF behaviours broke the first model runs, and the

@@ -92,7 +92,7 @@ These rows are the project's own, in `signoff/photon.toml`, and not among the sp
 | Gain from the slicer input to the converter's input, first pair included | at least 20 dB | 18.9 dB, **missed** (21.0 dB at tt and ss_cold) | ff_hot | post_amp | extracted core |
 | -3 dB bandwidth of the same chain | at least 1.5 GHz at ss_cold | 1.08 GHz, **missed** (1.57 GHz on the schematic) | ss_cold | post_amp | extracted core |
 | Converter input at full limiting (reported) | none | -339 to -432 mV | | post_amp | extracted core |
-| Amplifier offset referred to the photocurrent, 20 mismatch samples at tt (reported; 3 uA at 3 sigma aimed) | none | -4.3 to 5.0 uA, sigma 2.6 uA, **above the aim** | tt | post_amp | extracted core |
+| Amplifier offset referred to the photocurrent, 3 sigma over 20 mismatch samples | at most 3 uA at tt | 7.97 uA, **missed** (samples -4.3 to 5.0 uA) | tt | post_amp | extracted core |
 | Load on pd outside the TIA stage (reported) | none | 100.9 to 105.2 fF | | input_load | extracted core |
 | Load on rep_in outside the replica stage (reported) | none | 137.6 to 142.7 fF | | input_load | extracted core |
 | Replica input load above the photodiode side (reported) | none | 35.3 to 36.4% | | input_load | extracted core |
@@ -150,7 +150,7 @@ Each is a patch that the sign-off applies to a copy, and each is caught: a short
 
 - `photon:spec:amplifier_gain`: the limiting amplifier gives 18.9 dB at ff_hot against 20 dB (21.0 dB at tt and ss_cold). Its tails come from a fixed reference, so the gain falls with temperature; a tail current that rises with temperature is proposed and not built.
 - `photon:spec:amplifier_bandwidth`: 1.08 GHz at ss_cold on the extracted core against 1.5 GHz (1.57 GHz on the schematic); 2.4 to 4.2 fF of wiring per amplifier node moves every pole down.
-- `post_amp_offset`: the amplifier's offset referred to the photocurrent is about 8 to 10 uA at 3 sigma against the 3 uA aimed for. The calibration nulls it, and the threshold error after calibration stays within its limit.
+- `photon:spec:amplifier_offset`: the amplifier's offset referred to the photocurrent is 7.97 uA at 3 sigma over 20 samples at tt against 3 uA (about 10 uA over 60 samples at the three corners on the schematic). The calibration nulls it, and the threshold error after calibration stays within its limit.
 
 Every row of the specification is met. `doc/failures.rst` also keeps one open finding under which every row is still met: the DAC's output carries 22 to 32 fF against the 15 fF aimed for, which the next issue addresses with a cascoded output.
 
