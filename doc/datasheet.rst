@@ -58,7 +58,7 @@ Performance
 
 Every figure in the first two tables comes from one run of ``signoff run
 signoff/photon.toml`` in ``make test``, run by ``.ci/run`` on a clean clone of
-commit 7fb7cba with an empty HOME on 2026-12-23. The corners are tt (1.20 V,
+commit af17588 with an empty HOME on 2026-12-23. The corners are tt (1.20 V,
 27 C), ss_cold (ss, 1.14 V, 0 C, resistors and capacitors wcs) and ff_hot
 (ff, 1.26 V, 85 C, bcs), and vddd follows vdda. "Extracted core" means that
 the TIA, replica and slicer come from the drawn layout with its wiring
@@ -260,7 +260,7 @@ specification's limits), with the limiting amplifier:
      -
      - 0.547
      - 0.516
-     - 0.563
+     - 0.578
      - extracted core
      - link12
    * - PRBS7 errors, 1.25 Gb/s, 1 mA p-p (overload)
@@ -272,7 +272,7 @@ specification's limits), with the limiting amplifier:
      - link1m
    * - Eye width at 1 mA (UI)
      -
-     - 0.609
+     - 0.594
      - 0.375
      - 0.609
      - extracted core

@@ -12,7 +12,9 @@ these rows; the core in them is the extracted one.
 
 The table sets the two against each other at each corner. The extracted
 columns come from the clean-clone CI run of commit 7fb7cba (``signoff run
-signoff/photon.toml`` in ``make test``); the schematic columns from
+signoff/photon.toml`` in ``make test``; the CI run of commit af17588, with
+the link benches' step limit at 1 ns in place of 50 ps, gave the same
+link20 eyes and the same figures in these rows); the schematic columns from
 ``signoff sim signoff/photon.toml ac noise loop link20 post_amp input_load
 --corner tt,ss_cold,ff_hot --schematic --samples 0`` on the same commit. The
 noise bench finds the slicer's first-pair outputs in either netlist. The

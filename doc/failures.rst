@@ -78,8 +78,9 @@ Limiting amplifier offset (open)
    each corner) finds the photocurrents that
    balance the first pair and the amplifier's output and prints their
    difference. The design gives a sigma of 2.8 to 3.5 uA, about 10 uA at
-   3 sigma (2.6 uA over the 20 samples at tt of the row amplifier_offset in
-   the clean-clone CI run of commit 7fb7cba, extracted core), because the
+   3 sigma (7.97 uA at 3 sigma over the 20 samples at tt of the row
+   amplifier_offset in the clean-clone CI runs of commits c238d86 and
+   af17588, extracted core), because the
    first stage's 2 um by 0.13 um pair sees only the first pair's gain of 1.5
    to 2.2 ahead of it. The kit's threshold mismatch
    (3.9 mV um) makes that pair's offset near 11 mV. Three larger first stages
@@ -237,34 +238,62 @@ Link bench run time
    limit, with the simulator's own step control on the edges, gave the same
    error count in about two minutes. With the limiting amplifier in the core,
    on the 8-core machine of the clean-clone CI run of commit c238d86, a link
-   run took 4 to 7 minutes under the full load of the sign-off, and the two
-   sign-off runs 336.3 CPU minutes against the 200 allowed (threshold 207,
-   links 103). The 50 ps limit held 27656 time points in a link20 run at tt,
-   most of them in the 700 ns of calibration before the data, where only the
-   clock moves. Runs of the sign-off's own decks, copied from that CI run and
-   changed in one setting each, gave:
+   run took 4 to 7 minutes under the full load of the sign-off. The 50 ps
+   limit held 27656 time points in a link20 run at tt, most of them in the
+   700 ns of calibration before the data, where only the clock moves. Runs of
+   the sign-off's decks, copied from that CI run and changed in one setting
+   each, run by hand with the kit's .spiceinit (signoff sets the models up
+   its own way), gave:
 
    * Step limit 100 ps, 200 ps and 1 ns: 20179, 16501 and 13512 time points
      in link20 at tt. In link20 and link12 at tt, link2g5 and link1m at
      ss_cold, all three limits gave the same error count (0), eye, power and
      recovery as each other: eyes 0.969, 0.547, 0.813 and 0.391 UI. Against
-     the 50 ps limit, link20 and link12 kept their eyes, link2g5 lost one
-     step of 1/64 UI twice over (0.844 to 0.813 UI) and link1m gained one
-     (0.375 to 0.391 UI); power moved by 0.01% and recovery by less than
-     1 ps.
+     the 50 ps limit, link20 and link12 kept their eyes, link2g5 lost two
+     steps of 1/64 UI (0.844 to 0.813 UI) and link1m gained one (0.375 to
+     0.391 UI); power moved by 0.01% and recovery by less than 1 ps.
+   * Step limit 20 ps, as a reference, in link2g5 at ss_cold: 47727 time
+     points, eye 0.813 UI, delay 0.916 ns, recovery 209.7 ps, the figures of
+     the 100 ps to 1 ns limits.
+
+   The link benches now run with a 1 ns limit. In the CI run of commit
+   af17588, every link run kept 0 errors and its calibration code at every
+   corner; against the CI run of commit c238d86 (50 ps), 16 of the 18 eyes
+   were the same, link12 at ff_hot gained one step (0.563 to 0.578 UI) and
+   link1m at tt lost one (0.609 to 0.594 UI), and recovery moved by at most
+   2 ps. link2g5 at ss_cold gave 0.844 UI in CI against 0.813 UI by hand, so
+   the eye's last step depends on the set-up as much as on the step limit.
+
+Sign-off run time (open)
+   The two sign-off runs should take at most 200 CPU minutes, so that a
+   2-core machine finishes CI within its 120 minutes. The CI run of commit
+   c238d86 took 336.3 CPU minutes on this 8-core machine (threshold about
+   207, links 103, each the sum of its runs' wall times), where the same
+   decks had taken 155.8 on the machine of the CI run of commit 7fb7cba.
+   One threshold sample took 207 s under the sign-off's full load and 128 s
+   alone, so the machine runs slower with all cores busy. Three attempts:
+
+   * The threshold bench's clock in two counted bursts and a 5 ns step limit
+     (next entry), and the link benches' 1 ns limit (above): the CI run of
+     commit af17588 took 254.4 CPU minutes (threshold about 149, links
+     about 78) and 35 minutes of wall time. Taken.
    * reltol 1e-3 in place of 1e-4: a third fewer time points, but the
      threshold bench then stopped with "timestep too small" in the
      photodiode's diode at ff_hot (sample 12), the trap that the tool notes
      give for the kit at this setting. Not taken.
-   * KLU in place of the default sparse solver: 3% faster, within the noise
-     of the load. Not taken (and the tool notes keep it off for .noise).
-   * trtol 20 in place of 7, in the threshold bench: the same 8323 time
-     points and the same figures. Not taken.
+   * KLU in place of the default sparse solver: 3% faster in a link run,
+     within the noise of the load; trtol 20 in place of 7 in the threshold
+     bench: the same 8323 time points and the same figures. Neither taken,
+     and the tool notes keep KLU off for .noise.
 
-   The link benches now run with a 1 ns limit. The eye is a reported figure
-   whose last digit moves with the step: a run of link2g5 at ss_cold with a
-   20 ps limit is the reference for which of 0.844 and 0.813 UI is closer
-   (see the next entry for its figure).
+   The rest is in the devices: 369 compact-model instances (DAC 108, gate
+   bias 87, bias 56, core 52, capture flop 34) are evaluated at every
+   iteration, and matrix load takes 86% of a threshold run. Each clock edge
+   of calibration costs about 35 time points, which the flop's switching
+   sets. The figure stays in signoff/pending at 254.4 CPU minutes. A 2-core
+   machine of this kind is estimated, from the one sample's ratio of 128 s
+   alone to 207 s under full load, at about 157 CPU minutes and 80 minutes
+   of wall time; no 2-core run was made.
 
 Threshold bench run time on the extracted core
    A threshold sample took 176 s on the schematic, and the extracted core's
@@ -285,10 +314,11 @@ Threshold bench run time on the extracted core
    the supply ramp and reset. Two pulse sources with a pulse count, 5 cycles
    at the start and 75 for calibration, give the same clock with no corners
    in between, and a 5 ns step limit (1 ns before) holds the quiet stretches:
-   8323 time points against 14793, 106 s against 166 s on a machine with four
-   runs at once. Error, threshold and offset moved by at most 0.0004 uA in
-   three samples (tt sample 1, ss_cold sample 2, ff_hot sample 12), for
-   example 0.44835 to 0.44845 uA at tt.
+   8323 time points against 14793 in tt sample 1, and about 149 s a sample
+   under full load in the CI run of commit af17588. Over the 60 samples of
+   that run, error and offset moved by at most 0.0002 uA against the CI run
+   of commit c238d86, for example 0.44835 to 0.44845 uA in tt sample 1, and
+   every calibration code stayed the same.
 
 Model bench traps
    Several ngspice and OpenVAF behaviours broke the first model runs, and the

@@ -51,7 +51,7 @@ Build everything from source and run all that CI runs (the Python tests, then `s
 
 ## Results
 
-Every figure in the first two tables was printed by `signoff run signoff/photon.toml` in `make test`, run by `.ci/run` on a clean clone of commit 7fb7cba with an empty HOME on 2026-12-23. That run ended SIGNOFF OPEN with only the limiting amplifier's own rows pending (below). The corners are those of the specification (tt: 1.20 V, 27 C; ss_cold: ss, 1.14 V, 0 C, passives wcs; ff_hot: ff, 1.26 V, 85 C, passives bcs), and each figure is the worst over the corners unless a corner is named. The Netlist column says what was simulated. "Extracted core" means that rx_core (TIA, replica and slicer) comes from its drawn layout with extracted wiring capacitance, while the bias, DAC and gate bias blocks and the standard cells are schematics; signoff's own table says "on the schematic" for these rows because those blocks have no layout. The link eyes are the benches' printouts in the same run. `doc/datasheet.rst` gives every figure at each corner, with its curves.
+Every figure in the first two tables was printed by `signoff run signoff/photon.toml` in `make test`, run by `.ci/run` on a clean clone of commit af17588 with an empty HOME on 2026-12-23. That run ended SIGNOFF OPEN, with three of the project's own rows pending, the limiting amplifier's gain, bandwidth and offset, and the sign-off's CPU minutes over their budget (below). The corners are those of the specification (tt: 1.20 V, 27 C; ss_cold: ss, 1.14 V, 0 C, passives wcs; ff_hot: ff, 1.26 V, 85 C, passives bcs), and each figure is the worst over the corners unless a corner is named. The Netlist column says what was simulated. "Extracted core" means that rx_core (TIA, replica and slicer) comes from its drawn layout with extracted wiring capacitance, while the bias, DAC and gate bias blocks and the standard cells are schematics; signoff's own table says "on the schematic" for these rows because those blocks have no layout. The link eyes are the benches' printouts in the same run. `doc/datasheet.rst` gives every figure at each corner, with its curves.
 
 ### The specification's rows
 
@@ -146,17 +146,18 @@ Each is a patch that the sign-off applies to a copy, and each is caught: a short
 
 ## Pending
 
-`signoff/pending`, which CI prints after every run, holds three items, each with its best figure and three recorded attempts in `doc/failures.rst` (section "Slicer"):
+`signoff/pending`, which CI prints after every run, holds four items, each with its best figure and three recorded attempts in `doc/failures.rst` (sections "Slicer" and "Testbenches"):
 
 - `photon:spec:amplifier_gain`: the limiting amplifier gives 18.9 dB at ff_hot against 20 dB (21.0 dB at tt and ss_cold). Its tails come from a fixed reference, so the gain falls with temperature; a tail current that rises with temperature is proposed and not built.
 - `photon:spec:amplifier_bandwidth`: 1.08 GHz at ss_cold on the extracted core against 1.5 GHz (1.57 GHz on the schematic); 2.4 to 4.2 fF of wiring per amplifier node moves every pole down.
 - `photon:spec:amplifier_offset`: the amplifier's offset referred to the photocurrent is 7.97 uA at 3 sigma over 20 samples at tt against 3 uA (about 10 uA over 60 samples at the three corners on the schematic). The calibration nulls it, and the threshold error after calibration stays within its limit.
+- `signoff_cpu_minutes`: the two sign-off runs took 254.4 CPU minutes against the 200 allowed (see Timings).
 
 Every row of the specification is met. `doc/failures.rst` also keeps one open finding under which every row is still met: the DAC's output carries 22 to 32 fF against the 15 fF aimed for, which the next issue addresses with a cascoded output.
 
 ## Timings
 
-The CI run named above (`.ci/run` on a clean clone with 8 cores and an empty HOME, commit 7fb7cba) took 24 minutes of wall time, and its two sign-off runs 155.8 CPU minutes, the figure that `make test` prints (at most 200 allowed). The spec check of `signoff/photon.toml` took 1192 s of wall time in it. On a 2-core machine the sign-off runs would need about 80 minutes, within CI's 120.
+The CI run named above (`.ci/run` on a clean clone with 8 cores and an empty HOME, commit af17588) took 35 minutes of wall time, and its two sign-off runs 254.4 CPU minutes, the figure that `make test` prints, against the 200 allowed: missed, and listed in `signoff/pending`. The spec check of `signoff/photon.toml` took 1906 s of wall time in it. On this machine the CI run of commit c238d86, whose benches were those of commit 7fb7cba, had taken 46 minutes and 336.3 CPU minutes, where the run of commit 7fb7cba had taken 24 minutes and 155.8 CPU minutes on the machine of that time; the threshold bench's clock in two counted bursts, its 5 ns step limit and the link benches' 1 ns limit cut that to the figure above, with every row's figure kept (`doc/failures.rst`, section "Testbenches"). A 2-core machine of this kind is estimated at about 157 CPU minutes and 80 minutes of wall time, from one threshold sample that took 128 s alone against 207 s under the full load; no 2-core run was made.
 
 ## Documents
 
