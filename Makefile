@@ -99,7 +99,8 @@ crossings: layout
 		signoff sim $(CROSSINGS_CONFIG) $(CROSSINGS_SCHEMATIC) --corner $$corner --schematic \
 			--out build/crossings/$$corner-schematic || true; \
 	done
-	$(PYTHON) benches/crossings/table.py $(CROSSINGS_CONFIG) build/crossings doc/crossings.rst
+	$(PYTHON) benches/crossings/table.py $(CROSSINGS_CONFIG) build/crossings doc/crossings.rst \
+		--extracted $(CROSSINGS_BENCHES) --schematic $(CROSSINGS_SCHEMATIC)
 
 # datasheet curves from the run folders of the last sign-off run (make test)
 datasheet:
