@@ -24,8 +24,8 @@ save v(dout) v(cal_done) v(cal_err) v(code0) v(code1) v(code2) v(code3) v(code4)
 let stop_time = t_data_end + 12n
 * The step limit acts only in quiet stretches: the corners of the clock and of the
 * photocurrent record set a time point at every edge, and the truncation-error control
-* sets the step through it. 1 ns gives the same errors, eye, power and recovery as 100 and
-* 200 ps in five link runs (Design failures, section "Testbenches"), in half the time of
+* sets the step through it. 1 ns gave the same errors, eye, power and recovery as 100 ps
+* in four link runs (Design failures, section "Testbenches"), with half the time points of
 * a 50 ps limit.
 tran 20p $&stop_time 0 1n
 

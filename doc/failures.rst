@@ -247,8 +247,9 @@ Link bench run time
 
    * Step limit 100 ps, 200 ps and 1 ns: 20179, 16501 and 13512 time points
      in link20 at tt. In link20 and link12 at tt, link2g5 and link1m at
-     ss_cold, all three limits gave the same error count (0), eye, power and
-     recovery as each other: eyes 0.969, 0.547, 0.813 and 0.391 UI. Against
+     ss_cold, 100 ps and 1 ns gave the same error count (0), eye, power and
+     recovery as each other: eyes 0.969, 0.547, 0.813 and 0.391 UI; 200 ps,
+     run in link20 at tt and link2g5 at ss_cold only, gave the same. Against
      the 50 ps limit, link20 and link12 kept their eyes, link2g5 lost two
      steps of 1/64 UI (0.844 to 0.813 UI) and link1m gained one (0.375 to
      0.391 UI); power moved by 0.01% and recovery by less than 1 ps.
