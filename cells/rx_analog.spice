@@ -16,8 +16,8 @@
 
 * analog blocks
 xcore pd rep_in vg cmp ntail vdda vddd vss rx_core
-xdac rep_in dac0 dac1 dac2 dac3 dac4 dac5 dac_half pb nb vdda vss cal_dac
-xbias ibias nb pb ntail vdda vss bias
+xdac rep_in dac0 dac1 dac2 dac3 dac4 dac5 dac_half pb pc nb vdda vss cal_dac
+xbias ibias nb pb pc ntail vdda vss bias
 xgate vg_code0 vg_code1 vg_code2 vg_code3 vg vdda vss gate_bias
 
 * calibration code drivers
@@ -38,6 +38,7 @@ cw_pd pd vss {wire_pd}
 cw_rep_in rep_in vss {wire_rep_in}
 cw_nb nb vss {wire_bias}
 cw_pb pb vss {wire_bias}
+cw_pc pc vss {wire_bias}
 cw_ntail ntail vss {wire_bias}
 cw_vg vg vss {wire_vg}
 cw_dac0 dac0 vss {wire_code}

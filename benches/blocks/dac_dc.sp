@@ -34,8 +34,8 @@ Rh hs h 2k
 * Replica input held at the dark level
 Vout out 0 dc 0.6 ac 1
 
-Xbias ibias nb pb ntail vdda_bias 0 bias
-Xdac out c0 c1 c2 c3 c4 c5 h pb nb vdda_dac 0 cal_dac
+Xbias ibias nb pb pc ntail vdda_bias 0 bias
+Xdac out c0 c1 c2 c3 c4 c5 h pb pc nb vdda_dac 0 cal_dac
 
 .control
 set num_threads=1
@@ -125,6 +125,67 @@ let unit_gain_error_pct = 100 * (ten_step_ua / 10.5 - 1)
 let reference_ua = supply[2] * 1e6
 let mirror_error_pct = 100 * (lsb / (supply[2] / 10) - 1)
 print unit_gain_error_pct reference_ua mirror_error_pct
+
+* Saturation margins at the lowest and highest codes
+* A margin is Vsd less the model's saturation voltage, for one unit of each bit (the lower
+* device of the half unit), each output cascode, and the unit and cascode copies in bias.
+echo "saturation margins at codes 0 and 63 with half"
+* ngspice drops vectors when op opens a new plot, so each pass keeps its figures with set.
+foreach setting 0 1
+  let level = vhigh * $setting
+  alter vc0 dc = level
+  alter vc1 dc = level
+  alter vc2 dc = level
+  alter vc3 dc = level
+  alter vc4 dc = level
+  alter vc5 dc = level
+  alter vh dc = level
+  op
+  let units = vector(7)
+  let units[0] = abs(@n.xdac.xu0_0.xm.nsg13_lv_pmos[vds]) - @n.xdac.xu0_0.xm.nsg13_lv_pmos[vdss]
+  let units[1] = abs(@n.xdac.xu1_0.xm.nsg13_lv_pmos[vds]) - @n.xdac.xu1_0.xm.nsg13_lv_pmos[vdss]
+  let units[2] = abs(@n.xdac.xu2_0.xm.nsg13_lv_pmos[vds]) - @n.xdac.xu2_0.xm.nsg13_lv_pmos[vdss]
+  let units[3] = abs(@n.xdac.xu3_0.xm.nsg13_lv_pmos[vds]) - @n.xdac.xu3_0.xm.nsg13_lv_pmos[vdss]
+  let units[4] = abs(@n.xdac.xu4_0.xm.nsg13_lv_pmos[vds]) - @n.xdac.xu4_0.xm.nsg13_lv_pmos[vdss]
+  let units[5] = abs(@n.xdac.xu5_0.xm.nsg13_lv_pmos[vds]) - @n.xdac.xu5_0.xm.nsg13_lv_pmos[vdss]
+  let units[6] = abs(@n.xdac.xuh_1.xm.nsg13_lv_pmos[vds]) - @n.xdac.xuh_1.xm.nsg13_lv_pmos[vdss]
+  let unit_min = vecmin(units)
+  let copies = vector(4)
+  let copies[0] = abs(@n.xbias.xunit_p0.xm.nsg13_lv_pmos[vds]) - @n.xbias.xunit_p0.xm.nsg13_lv_pmos[vdss]
+  let copies[1] = abs(@n.xbias.xunit_n0.xm.nsg13_lv_pmos[vds]) - @n.xbias.xunit_n0.xm.nsg13_lv_pmos[vdss]
+  let copies[2] = abs(@n.xbias.xmpc.nsg13_lv_pmos[vds]) - @n.xbias.xmpc.nsg13_lv_pmos[vdss]
+  let copies[3] = abs(@n.xbias.xmnc.nsg13_lv_pmos[vds]) - @n.xbias.xmnc.nsg13_lv_pmos[vdss]
+  let copy_min = vecmin(copies)
+  let cascodes = vector(7)
+  let cascodes[0] = abs(@n.xdac.xmc0.nsg13_lv_pmos[vds]) - @n.xdac.xmc0.nsg13_lv_pmos[vdss]
+  let cascodes[1] = abs(@n.xdac.xmc1.nsg13_lv_pmos[vds]) - @n.xdac.xmc1.nsg13_lv_pmos[vdss]
+  let cascodes[2] = abs(@n.xdac.xmc2.nsg13_lv_pmos[vds]) - @n.xdac.xmc2.nsg13_lv_pmos[vdss]
+  let cascodes[3] = abs(@n.xdac.xmc3.nsg13_lv_pmos[vds]) - @n.xdac.xmc3.nsg13_lv_pmos[vdss]
+  let cascodes[4] = abs(@n.xdac.xmc4.nsg13_lv_pmos[vds]) - @n.xdac.xmc4.nsg13_lv_pmos[vdss]
+  let cascodes[5] = abs(@n.xdac.xmc5.nsg13_lv_pmos[vds]) - @n.xdac.xmc5.nsg13_lv_pmos[vdss]
+  let cascodes[6] = abs(@n.xdac.xmch.nsg13_lv_pmos[vds]) - @n.xdac.xmch.nsg13_lv_pmos[vdss]
+  let cascode_min = vecmin(cascodes)
+  let drops = vector(7)
+  let drops[0] = v(xdac.source0) - v(xdac.casc0)
+  let drops[1] = v(xdac.source1) - v(xdac.casc1)
+  let drops[2] = v(xdac.source2) - v(xdac.casc2)
+  let drops[3] = v(xdac.source3) - v(xdac.casc3)
+  let drops[4] = v(xdac.source4) - v(xdac.casc4)
+  let drops[5] = v(xdac.source5) - v(xdac.casc5)
+  let drops[6] = v(xdac.sourceh) - v(xdac.casch)
+  let drop_max = vecmax(drops)
+  set unit_margin_$setting = "$&unit_min"
+  set copy_margin_$setting = "$&copy_min"
+  set cascode_margin = "$&cascode_min"
+  set switch_drop = "$&drop_max"
+  let pc_v = v(pc)
+end
+let unit_margin_low_mv = 1000 * $unit_margin_0
+let unit_margin_high_mv = 1000 * $unit_margin_1
+let copy_margin_mv = 1000 * min($copy_margin_0, $copy_margin_1)
+let cascode_margin_mv = 1000 * $cascode_margin
+let switch_drop_mv = 1000 * $switch_drop
+print pc_v unit_margin_low_mv unit_margin_high_mv copy_margin_mv cascode_margin_mv switch_drop_mv
 
 * Repeat the full-scale slope at the edges of the out window
 echo "gain at the window edges"

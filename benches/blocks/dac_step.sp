@@ -32,8 +32,8 @@ Rh hs h 2k
 * Replica input held at the dark level
 Vout out 0 dc 0.6
 
-Xbias ibias nb pb ntail vdda 0 bias
-Xdac out c0 c1 c2 c3 c4 c5 h pb nb vdda 0 cal_dac
+Xbias ibias nb pb pc ntail vdda 0 bias
+Xdac out c0 c1 c2 c3 c4 c5 h pb pc nb vdda 0 cal_dac
 
 .control
 set num_threads=1
