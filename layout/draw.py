@@ -220,3 +220,17 @@ class Resistor:
         self.head_boxes = heads
         placed = self.cell.bbox().transformed(self.trans)
         self.box = (placed.left * 0.001, placed.bottom * 0.001, placed.right * 0.001, placed.top * 0.001)
+
+
+def draw_ring(x1, y1, x2, y2):
+    """Substrate tap ring around a block, 0.6 um wide."""
+    substrate_tap(x1, y1, x2, y1 + 0.6)
+    substrate_tap(x1, y2 - 0.6, x2, y2)
+    for x in (x1, x2 - 0.6):
+        substrate_tap(x, y1 + 0.7, x + 0.6, y2 - 0.7)
+
+        # Bridge the corners without contacts, whose arrays would come too close there
+        for y in (y1 + 0.55, y2 - 0.75):
+            box("Activ", x, y, x + 0.6, y + 0.2)
+            box("pSD", x - 0.03, y, x + 0.63, y + 0.2)
+            box("Metal1", x + 0.02, y, x + 0.58, y + 0.2)

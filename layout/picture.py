@@ -1,13 +1,15 @@
 #!/usr/bin/env python3
-# Layout picture of the receiver core
-# Generates doc/images/rx_core_layout.png, which is committed, from build/gds/rx_core.gds
+# Layout pictures of the drawn blocks
+# Generates doc/images/BLOCK_layout.png, which is committed, from build/gds/BLOCK.gds
 # (make picture).
 
+import math
 import os
 import sys
 
-import klayout.db as db
 import klayout.lay as lay
+
+PIXELS = 600000
 
 
 def main():
@@ -23,8 +25,14 @@ def main():
             properties.visible = False
     view.max_hier()
     view.zoom_fit()
-    view.save_image(png, 1400, 560)
-    print(f"picture: wrote {png} from {gds}")
+
+    # Keep the block's own proportions in a fixed number of pixels
+    outline = view.cellview(0).cell.dbbox()
+    aspect = outline.width() / max(outline.height(), 1e-3)
+    width = int(math.sqrt(PIXELS * aspect))
+    height = int(width / aspect)
+    view.save_image(png, width, height)
+    print(f"picture: wrote {png} ({width} x {height}) from {gds}")
 
 
 if __name__ == "__main__":

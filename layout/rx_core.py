@@ -4,7 +4,7 @@
 import os
 import sys
 
-from draw import Mos, Resistor, box, label, pcell, stack, start, substrate_tap, via, well_tap, wire
+from draw import box, draw_ring, label, Mos, pcell, Resistor, stack, start, substrate_tap, via, well_tap, wire
 
 layout, top = start("rx_core")
 
@@ -109,8 +109,8 @@ def draw_stages(x0):
 
 
 def draw_dummy_cap(x_right, y_track, vdda_point):
-    """Photodiode dummy on rep_in: a 75 fF MIM, top plate to the track, bottom plate to vdda."""
-    size = 7.02
+    """Photodiode dummy on rep_in: a MIM of about 49 fF, top plate to the track, bottom plate to vdda."""
+    size = 5.64
     x_cap, y_cap = x_right - 4.0 - size, y_track - size / 2
     pcell("cmim", {"w": f"{size}u", "l": f"{size}u"}, x_cap, y_cap)
 
@@ -482,21 +482,6 @@ def draw_slicer(x0, y0):
         "vdda": ("Metal1", (x0, y0 + height - 0.5, x0 + width, y0 + height)),
         "vss": ("Metal1", (x0, y0, x0 + width, y0 + 0.5)),
     }
-
-
-
-def draw_ring(x1, y1, x2, y2):
-    """Substrate tap ring around the core, 0.6 um wide."""
-    substrate_tap(x1, y1, x2, y1 + 0.6)
-    substrate_tap(x1, y2 - 0.6, x2, y2)
-    for x in (x1, x2 - 0.6):
-        substrate_tap(x, y1 + 0.7, x + 0.6, y2 - 0.7)
-
-        # Bridge the corners without contacts, whose arrays would come too close there
-        for y in (y1 + 0.55, y2 - 0.75):
-            box("Activ", x, y, x + 0.6, y + 0.2)
-            box("pSD", x - 0.03, y, x + 0.63, y + 0.2)
-            box("Metal1", x + 0.02, y, x + 0.58, y + 0.2)
 
 
 if __name__ == "__main__":
