@@ -5,8 +5,9 @@ PYTHON_EXE ?= python3
 STIM := build/stim
 RTL := build/rtl
 CONFIG := signoff/photon.toml
-CONFIGS := signoff/rx_core.toml signoff/photon.toml
-GDS := build/gds/rx_core.gds
+BLOCKS := rx_core cal_dac bias gate_bias
+CONFIGS := $(BLOCKS:%=signoff/%.toml) signoff/photon.toml
+GDS := $(BLOCKS:%=build/gds/%.gds)
 PHOTON := photon/stimulus.py photon/prbs.py photon/error_counter.py
 
 .PHONY: all deps rtl stimulus layout picture sim test blocks crossings cal-light datasheet flow sar-bench cases clean
@@ -35,21 +36,26 @@ $(STIM)/%.inc: $(PHOTON) Makefile
 	$(PYTHON) -m photon.stimulus $@ --rate-gbps $(word 1,$(LINK_$*)) \
 		--amplitude-ua $(word 2,$(LINK_$*)) --start-ns 760
 
-# receiver core layout and its extracted netlist with parallel fingers merged
-layout: $(GDS) build/extracted/rx_core_merged.spice
+# block layouts and their extracted netlists with parallel fingers merged
+layout: $(GDS) $(BLOCKS:%=build/extracted/%_merged.spice)
 
-$(GDS): layout/rx_core.py
+build/gds/%.gds: layout/%.py layout/draw.py
 	@mkdir -p $(dir $@)
-	$(PYTHON_EXE) layout/rx_core.py $@
+	$(PYTHON_EXE) layout/$*.py $@
 
-build/extracted/rx_core_merged.spice: $(GDS) layout/merge_fingers.py cells/rx_core.spice cells/tia.spice cells/slicer.spice
-	signoff extract signoff/rx_core.toml rx_core --out build/extract-log --to build/extracted
+build/extracted/%_merged.spice: build/gds/%.gds layout/merge_fingers.py cells/%.spice
+	signoff extract signoff/$*.toml $* --out build/extract-log/$* --to build/extracted
+	$(PYTHON) layout/merge_fingers.py build/extracted/$*.spice $@
+
+build/extracted/rx_core_merged.spice: build/gds/rx_core.gds layout/merge_fingers.py cells/rx_core.spice \
+		cells/tia.spice cells/slicer.spice
+	signoff extract signoff/rx_core.toml rx_core --out build/extract-log/rx_core --to build/extracted
 	$(PYTHON) layout/merge_fingers.py build/extracted/rx_core.spice $@
 	$(PYTHON) layout/net_caps.py build/extracted/rx_core.spice
 
-# committed layout picture, made from the drawn core
+# committed layout pictures, made from the drawn blocks
 picture: $(GDS)
-	$(PYTHON_EXE) layout/picture.py $(GDS) doc/images/rx_core_layout.png
+	for block in $(BLOCKS); do $(PYTHON_EXE) layout/picture.py build/gds/$$block.gds doc/images/$${block}_layout.png || exit 1; done
 
 # the receiver at typical
 sim: all
@@ -82,14 +88,14 @@ blocks:
 CROSSINGS_CONFIG := benches/crossings/crossings.toml
 CROSSINGS := ss_1v14_85c ff_1v14_85c ff_1v26_0c sf_1v14_0c sf_1v14_85c fs_1v14_0c fs_1v14_85c \
 	ss_1v14_0c_bcs ff_1v26_85c_wcs
-CROSSINGS_BENCHES := tia_ac slicer_dc slicer_stages dac_dc dac_startup ac noise loop startup
-CROSSINGS_SCHEMATIC := slicer_levels
+CROSSINGS_BENCHES := tia_ac slicer_dc slicer_stages dac_startup ac noise loop startup
+CROSSINGS_SCHEMATIC := slicer_levels dac_dc
 CROSSINGS_JOBS ?= 3
 
 # One run a corner gives each corner its own row status. A failed run still
 # goes on to the table, which shows it as a failure. The receiver benches run
-# on the extracted core; slicer_levels probes the slicer's inner nodes by name,
-# so it runs on the schematic.
+# on the extracted blocks; slicer_levels and dac_dc probe devices by name, so
+# they run on the schematic.
 crossings: layout
 	@for corner in $(CROSSINGS); do \
 		echo "crossing $$corner"; \

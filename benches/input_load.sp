@@ -43,12 +43,12 @@ xphotodiode load_photodiode vdda photodiode
 vphotodiode load_photodiode 0 dc 0 ac 1
 
 * Dummy, the same MIM capacitor as in rx_core
-xdummy_copy load_dummy vdda cap_cmim w=7.02e-6 l=7.02e-6
+xdummy_copy load_dummy vdda cap_cmim w=5.64e-6 l=5.64e-6
 vdummy load_dummy 0 dc 0 ac 1
 
 * DAC on the receiver's own code and bias nets
 xdac_copy load_dac xrx.dac0 xrx.dac1 xrx.dac2 xrx.dac3 xrx.dac4 xrx.dac5 xrx.dac_half
-+ xrx.pb xrx.nb vdda 0 cal_dac
++ xrx.pb xrx.pc xrx.nb vdda 0 cal_dac
 vdac load_dac 0 dc 0 ac 1
 
 * Wire estimates of rx_analog

@@ -6,8 +6,9 @@
 xtia pd tia_out vg vdda vss tia
 xreplica rep_in rep_out vg vdda vss tia
 
-* photodiode dummy on the replica input, 75 fF with the fringe
-xdummy rep_in vdda cap_cmim w=7.02e-6 l=7.02e-6
+* photodiode dummy on the replica input, 49 fF with the fringe, which brings rep_in to
+* pd's load with the DAC and wiring
+xdummy rep_in vdda cap_cmim w=5.64e-6 l=5.64e-6
 
 * slicer, high while tia_out is below rep_out
 xslicer rep_out tia_out out ntail vdda vddd vss slicer
