@@ -43,11 +43,17 @@ build/gds/%.gds: layout/%.py layout/draw.py
 	@mkdir -p $(dir $@)
 	$(PYTHON_EXE) layout/$*.py $@
 
-build/extracted/%_merged.spice: build/gds/%.gds layout/merge_fingers.py cells/%.spice
+# signal nets whose wiring make layout prints, besides the core's own
+NETS_cal_dac := out source4 source5 pb pc nb
+NETS_bias := pb nb pc ntail ibias
+NETS_gate_bias := vg foot tap0
+
+build/extracted/%_merged.spice: build/gds/%.gds layout/merge_fingers.py layout/net_caps.py cells/%.spice
 	signoff extract signoff/$*.toml $* --out build/extract-log/$* --to build/extracted
 	$(PYTHON) layout/merge_fingers.py build/extracted/$*.spice $@
+	$(PYTHON) layout/net_caps.py build/extracted/$*.spice $(NETS_$*)
 
-build/extracted/rx_core_merged.spice: build/gds/rx_core.gds layout/merge_fingers.py cells/rx_core.spice \
+build/extracted/rx_core_merged.spice: build/gds/rx_core.gds layout/merge_fingers.py layout/net_caps.py cells/rx_core.spice \
 		cells/tia.spice cells/slicer.spice
 	signoff extract signoff/rx_core.toml rx_core --out build/extract-log/rx_core --to build/extracted
 	$(PYTHON) layout/merge_fingers.py build/extracted/rx_core.spice $@

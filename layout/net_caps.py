@@ -1,11 +1,12 @@
 #!/usr/bin/env python3
-# Extracted wiring capacitance of the receiver core's signal nets
+# Extracted wiring capacitance of a block's signal nets
 
-"""Sums the wiring capacitors that the extraction wrote on each named net of the
-core: all of them, the part to vss and the part to every other net. Device
-capacitances (junctions, gate overlap, the MIM dummy) are in the models, not
-here. A net that has no wiring capacitor, or a capacitor line that cannot be
-read, is an error.
+"""Sums the wiring capacitors that the extraction wrote on each named net of a
+block: all of them, the part to vss and the part to every other net. The nets
+are the arguments after the netlist, or the core's signal nets when none is
+given. Device capacitances (junctions, gate overlap, the MIM dummy) are in the
+models, not here. A net that has no wiring capacitor, or a capacitor line that
+cannot be read, is an error.
 """
 
 import sys
@@ -16,11 +17,11 @@ NETS = ("tia_out", "rep_out", "pd", "rep_in", "xslicer_n1p", "xslicer_n1m", "xsl
         "xslicer_a2p", "xslicer_a2m", "xslicer_limp", "xslicer_limm", "xslicer_conv")
 
 
-def wiring(path):
-    """Total and to-vss capacitance of each net of NETS, in fF."""
-    total = {net: 0.0 for net in NETS}
-    to_vss = {net: 0.0 for net in NETS}
-    found = {net: 0 for net in NETS}
+def wiring(path, nets=NETS):
+    """Total and to-vss capacitance of each of the nets, in fF."""
+    total = {net: 0.0 for net in nets}
+    to_vss = {net: 0.0 for net in nets}
+    found = {net: 0 for net in nets}
     with open(path, encoding="utf-8") as handle:
         for line in handle:
             words = line.split()
@@ -38,18 +39,19 @@ def wiring(path):
                     found[net] += 1
                     if other == "vss":
                         to_vss[net] += femtofarads
-    missing = [net for net in NETS if not found[net]]
+    missing = [net for net in nets if not found[net]]
     if missing:
         sys.exit(f"net_caps: no wiring capacitor on {', '.join(missing)} in {path}")
     return total, to_vss
 
 
 def main():
-    if len(sys.argv) != 2:
-        sys.exit("usage: net_caps.py EXTRACTED_SPICE")
-    total, to_vss = wiring(sys.argv[1])
+    if len(sys.argv) < 2:
+        sys.exit("usage: net_caps.py EXTRACTED_SPICE [NET ...]")
+    nets = tuple(sys.argv[2:]) or NETS
+    total, to_vss = wiring(sys.argv[1], nets)
     print(f"wiring capacitance of {sys.argv[1]} (fF): net, total, to vss, to other nets")
-    for net in NETS:
+    for net in nets:
         print(f"  {net:13s} {total[net]:6.1f} {to_vss[net]:6.1f} {total[net] - to_vss[net]:6.1f}")
 
 

@@ -69,3 +69,21 @@ def test_unreadable_line_fails(tmp_path):
     result = run(tmp_path, NETLIST.replace("Cw0 tia_out vss 2f", "Cw0 tia_out vss 2f m=2"))
     assert result.returncode != 0
 
+
+
+def test_named_nets_only(tmp_path):
+    (tmp_path / "core.spice").write_text(NETLIST)
+    result = subprocess.run([sys.executable, str(SCRIPT), str(tmp_path / "core.spice"), "rep_in", "pd"],
+                            capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
+    rows = {line.split()[0]: [float(x) for x in line.split()[1:]] for line in result.stdout.splitlines()[1:]}
+    assert list(rows) == ["rep_in", "pd"]
+    assert rows["rep_in"] == [3.0, 0.0, 3.0]
+
+
+def test_named_net_without_wiring_fails(tmp_path):
+    (tmp_path / "core.spice").write_text(NETLIST)
+    result = subprocess.run([sys.executable, str(SCRIPT), str(tmp_path / "core.spice"), "ibias"],
+                            capture_output=True, text=True)
+    assert result.returncode != 0
+    assert "ibias" in result.stderr
