@@ -17,12 +17,46 @@ included, with no light, then places the threshold at half of the nominal
 calibration from a 100 MHz clock and reads the slicer through the capture
 flop.
 
+Layout
+------
+
+Every analog block is drawn and signed off on its own, and every receiver
+figure below simulates all four from their extracted layouts. The logic is
+placed and routed by the OpenROAD flow (below).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Contents
+     - Area (um2)
+   * - rx_core
+     - TIA, replica with its 49 fF dummy, slicer with its amplifier
+     - 2870.7
+   * - cal_dac
+     - 65 unit sources in a dummy ring, switches, output cascodes, sink, code buffers
+     - 4470.9
+   * - bias
+     - reference mirror, unit branches for pb, nb and the tails, cascode gate, four MIM filters
+     - 8340.7
+   * - gate_bias
+     - foot, rppd tap string, transmission-gate tree, MIM filter
+     - 1915.7
+
 .. image:: images/rx_core_layout.png
    :width: 100%
 
-The picture shows the drawn core (TIA, replica with its 75 fF dummy, and
-slicer with its amplifier), 2912.7 um2. The bias, DAC, gate bias and logic
-blocks are not drawn.
+.. image:: images/cal_dac_layout.png
+   :width: 60%
+
+.. image:: images/bias_layout.png
+   :width: 60%
+
+.. image:: images/gate_bias_layout.png
+   :width: 60%
+
+The pictures show, in order, rx_core, cal_dac, bias and gate_bias, each at its
+own scale. The README, section "Layout", says how each block is arranged.
 
 Pins
 ----
@@ -58,12 +92,12 @@ Performance
 
 Every figure in the first two tables comes from one run of ``signoff run
 signoff/photon.toml`` in ``make test``, run by ``.ci/run`` on a clean clone of
-commit af17588 with an empty HOME on 2026-12-23. The corners are tt (1.20 V,
+commit e69cf7f with an empty HOME on 2026-12-24. The corners are tt (1.20 V,
 27 C), ss_cold (ss, 1.14 V, 0 C, resistors and capacitors wcs) and ff_hot
-(ff, 1.26 V, 85 C, bcs), and vddd follows vdda. "Extracted core" means that
-the TIA, replica and slicer come from the drawn layout with its wiring
-capacitance, while the bias, DAC and gate bias blocks and the standard cells
-are schematics. The power limit holds at tt only, and the other two corners
+(ff, 1.26 V, 85 C, bcs), and vddd follows vdda. "Extracted blocks" means that
+rx_core, cal_dac, bias and gate_bias come from their drawn layouts with their
+wiring capacitance, while the standard cells and the wire estimates between
+the blocks are schematic. The power limit holds at tt only, and the other two corners
 are given for reference. The noise is from .noise, because ngspice's devices
 are silent in a transient run.
 
@@ -85,139 +119,139 @@ The specification's rows:
      - 0
      - 0
      - 0
-     - extracted core
+     - extracted blocks
      - link20
    * - Eye width at the error counter, 20 uA (UI)
      -
-     - 0.969
      - 0.953
-     - 0.984
-     - extracted core
+     - 0.953
+     - 0.969
+     - extracted blocks
      - link20
    * - PRBS7 errors, 1.25 Gb/s, 200 uA p-p
      - 0
      - 0
      - 0
      - 0
-     - extracted core
+     - extracted blocks
      - link200
    * - Eye width at 200 uA (UI)
      -
-     - 0.719
-     - 0.594
+     - 0.703
+     - 0.609
      - 0.672
-     - extracted core
+     - extracted blocks
      - link200
    * - Recovery after the longest run of ones, 200 uA (ps)
      -
-     - 193
-     - 345
-     - 148
-     - extracted core
+     - 191
+     - 342
+     - 146
+     - extracted blocks
      - link200
    * - PRBS7 errors, 1.6 Gb/s, 20 uA p-p (stretch)
      - 0
      - 0
      - 0
      - 0
-     - extracted core
+     - extracted blocks
      - link1g6
    * - Eye width at 1.6 Gb/s (UI)
      -
      - 0.953
      - 0.938
      - 0.969
-     - extracted core
+     - extracted blocks
      - link1g6
    * - Transimpedance at 10 MHz (kohm)
      - at least 2.0
      - 2.857
      - 2.917
-     - 2.520
-     - extracted core
+     - 2.521
+     - extracted blocks
      - ac
    * - -3 dB bandwidth (MHz)
      - at least 900
-     - 2028
-     - 1254
-     - 2608
-     - extracted core
+     - 2082
+     - 1279
+     - 2692
+     - extracted blocks
      - ac
    * - Input-referred noise to 1 GHz (uA rms)
      - at most 0.6
-     - 0.216
-     - 0.232
-     - 0.232
-     - extracted core
+     - 0.210
+     - 0.228
+     - 0.225
+     - extracted blocks
      - noise
    * - TIA loop phase margin (deg)
      - at least 55
-     - 69.4
-     - 67.0
-     - 74.2
-     - extracted core
+     - 69.2
+     - 66.8
+     - 74.0
+     - extracted blocks
      - loop
    * - Replica loop phase margin (deg)
      - at least 55
-     - 72.6
-     - 70.6
-     - 77.7
-     - extracted core
+     - 71.1
+     - 69.4
+     - 75.4
+     - extracted blocks
      - loop
    * - Start-up settling after a 1 us ramp (ns)
      - at most 1000
-     - 85
-     - 114
-     - 72
-     - extracted core
+     - 86
+     - 116
+     - 73
+     - extracted blocks
      - startup
    * - Threshold error, worst of 20 mismatch samples (uA)
      - at most 1.5
-     - 0.77
-     - 1.01
      - 0.91
-     - extracted core
+     - 1.08
+     - 0.86
+     - extracted blocks
      - threshold
    * - Offset before calibration, 20 samples, measured (uA)
      -
-     - -2.7 to 1.5
-     - -1.3 to 2.3
-     - -4.4 to 3.3
-     - extracted core
+     - -2.4 to 2.0
+     - -1.6 to 1.9
+     - -4.1 to 2.3
+     - extracted blocks
      - threshold
    * - Power while receiving, both supplies, 20 uA (mW)
      - at most 8 at tt
-     - 1.37
-     - 0.83
-     - 2.53
-     - extracted core
+     - 1.39
+     - 0.85
+     - 2.56
+     - extracted blocks
      - link20
    * - Calibration code after calibration (null + 10, half set)
      -
      - 42
      - 41
      - 43
-     - extracted core
+     - extracted blocks
      - link20
    * - Calibration done and clean when the data starts
      - 1
      - 1
      - 1
      - 1
-     - extracted core
+     - extracted blocks
      - all six link benches
    * - Model bandwidth against the extracted transistors (%)
      - at most 15
-     - 0.01
-     - 4.26
-     - 3.93
+     - 2.60
+     - 2.22
+     - 6.90
      - model
      - model
    * - PRBS15 vertical eye about the threshold, 1.5 uA error applied (%, stretch)
      - at least 60
-     - 73.1
-     - 72.5
-     - 71.7
+     - 73.4
+     - 72.6
+     - 72.1
      - model
      - model
    * - Errors at the model's output, PRBS15
@@ -233,10 +267,10 @@ rep_out at code 32 with half low, found by simulation in each mismatch
 sample. The model's PRBS15 eye is measured about the decision threshold with
 1.5 uA of threshold error applied as an offset at every corner, which is the
 specification's limit and above the worst error of each corner's samples
-(0.77, 1.01 and 0.91 uA); errors are counted at the model's output.
+(0.91, 1.08 and 0.86 uA); errors are counted at the model's output.
 
 The project's own rows (``signoff/photon.toml``, not among the
-specification's limits), with the limiting amplifier:
+specification's limits), with the limiting amplifier and the input loads:
 
 .. list-table::
    :header-rows: 1
@@ -254,139 +288,148 @@ specification's limits), with the limiting amplifier:
      - 0
      - 0
      - 0
-     - extracted core
+     - extracted blocks
      - link12
    * - Eye width at 12 uA (UI)
      -
      - 0.547
      - 0.516
-     - 0.578
-     - extracted core
+     - 0.547
+     - extracted blocks
      - link12
    * - PRBS7 errors, 1.25 Gb/s, 1 mA p-p (overload)
      - 0
      - 0
      - 0
      - 0
-     - extracted core
+     - extracted blocks
      - link1m
    * - Eye width at 1 mA (UI)
      -
      - 0.594
-     - 0.375
-     - 0.609
-     - extracted core
+     - 0.391
+     - 0.625
+     - extracted blocks
      - link1m
    * - Recovery after the longest run of ones, 1 mA (ps)
      -
-     - 272
-     - 513
-     - 183
-     - extracted core
+     - 267
+     - 505
+     - 180
+     - extracted blocks
      - link1m
    * - Power while receiving at 1 mA, both supplies (mW)
      -
-     - 1.85
-     - 1.39
-     - 2.79
-     - extracted core
+     - 1.87
+     - 1.41
+     - 2.81
+     - extracted blocks
      - link1m
    * - PRBS7 errors, 2.5 Gb/s, 20 uA p-p, gate code 4 (rate)
      - 0
      - 0
      - 0
      - 0
-     - extracted core
+     - extracted blocks
      - link2g5
    * - Eye width at 2.5 Gb/s (UI)
      -
      - 0.922
      - 0.844
      - 0.953
-     - extracted core
+     - extracted blocks
      - link2g5
    * - Power while receiving at 2.5 Gb/s (mW)
      -
-     - 1.43
-     - 0.89
-     - 2.60
-     - extracted core
+     - 1.46
+     - 0.91
+     - 2.63
+     - extracted blocks
      - link2g5
    * - Calibration done and clean, 12 uA, 1 mA and 2.5 Gb/s
      - 1
      - 1
      - 1
      - 1
-     - extracted core
+     - extracted blocks
      - link12, link1m, link2g5
    * - Sensitivity at a bit error ratio of 1e-12, estimate (uA p-p)
      -
-     - 12.3
-     - 12.6
-     - 12.5
+     - 12.4
+     - 12.7
+     - 12.4
      - estimate
      - threshold, noise
    * - Amplifier gain, slicer input to converter input (dB)
      - at least 20
-     - 21.0
-     - 21.0
-     - **18.9, missed**
-     - extracted core
+     - 21.4
+     - 21.4
+     - **19.3, missed**
+     - extracted blocks
      - post_amp
    * - First pair gain alone
      -
      - 1.95
      - 1.46
      - 2.20
-     - extracted core
+     - extracted blocks
      - post_amp
    * - Amplifier -3 dB bandwidth (GHz)
      - at least 1.5 at ss_cold
      - 1.22
      - **1.08, missed**
-     - 1.40
-     - extracted core
+     - 1.39
+     - extracted blocks
      - post_amp
    * - Converter input at full limiting, light and dark side (mV)
      -
-     - +417, -414
-     - +408, -432
-     - +363, -339
-     - extracted core
+     - +431, -429
+     - +422, -446
+     - +377, -354
+     - extracted blocks
      - post_amp
    * - Amplifier offset referred to the photocurrent, 3 sigma over 20 samples (uA)
      - at most 3 at tt
-     - **7.97, missed** (samples -4.3 to 5.0)
+     - **6.88, missed** (samples -3.7 to 3.9)
      -
      -
-     - extracted core
+     - extracted blocks
      - post_amp
    * - Load on pd outside the TIA stage (fF)
      -
      - 102.4
      - 100.9
      - 105.2
-     - extracted core
+     - extracted blocks
      - input_load
    * - Load on rep_in outside the replica stage (fF)
      -
-     - 138.5
-     - 137.6
-     - 142.7
-     - extracted core
+     - 102.3
+     - 106.0
+     - 98.9
+     - extracted blocks
      - input_load
-   * - Replica input load above the photodiode side (%)
-     -
-     - 35.3
-     - 36.4
-     - 35.6
-     - extracted core
+   * - Replica input load against the photodiode side (%)
+     - -5 to 5 at tt
+     - -0.07
+     - +5.07
+     - -6.05
+     - extracted blocks
+     - input_load
+   * - DAC load on rep_in at the receiver's operating point (fF)
+     - at most 15
+     - **21.6, missed**
+     - **20.5, missed**
+     - **22.9, missed**
+     - extracted blocks
      - input_load
 
-The three missed rows (gain, bandwidth and offset) stay in signoff/pending,
-each with three recorded attempts in :doc:`failures`. The amplifier's offset is
-nulled by the calibration with the rest; the threshold error rows above
-include it.
+The four missed rows (the amplifier's gain, bandwidth and offset, and the
+DAC's load on rep_in) stay in signoff/pending, each with three recorded
+attempts in :doc:`failures`. The amplifier's offset is nulled by the
+calibration with the rest; the threshold error rows above include it. The
+49 fF dummy on rep_in is sized so that the replica's input load matches the
+photodiode side's at tt with the DAC as drawn.
 
 The sensitivity at a bit error ratio of 1e-12 is an estimate, not a
 simulation: the threshold (10 uA), plus the corner's worst calibrated
@@ -401,7 +444,7 @@ decision_delay on the schematic, with an ideal 10 uA reference on ntail, the
 flip-flop and output buffer on a supply of their own, and a 50 mV p-p
 PRBS7 input (``signoff sim benches/blocks/blocks.toml decision_delay --corner
 tt,ss_cold,ff_hot``, with the bench as committed after 7fb7cba). The budgets
-hold at tt. The whole receiver draws 1.37 mW at tt (link20 above), within
+hold at tt. The whole receiver draws 1.39 mW at tt (link20 above), within
 the 1.5 mW budgeted.
 
 .. list-table::
@@ -456,7 +499,99 @@ setup slack is 6.80 ns (slow Liberty corner), its worst hold slack 0.115 ns
 
 The crossings of process with the other corners' supply and temperature, and
 of the passives against the transistors, are in :doc:`crossings`. The
-schematic and the extracted core are compared in :doc:`extracted`.
+schematic and the extracted blocks are compared in :doc:`extracted`.
+
+Calibration DAC
+---------------
+
+Each bit of the DAC reaches rep_in through a PMOS cascode of its own, at one
+current density for every bit, so the units' drains sit at one voltage at
+every code. The extracted figures come from ``signoff run
+signoff/cal_dac.toml`` in the same CI run (the drawn DAC on the bias
+schematic, an ideal 10 uA reference, out held at 0.6 V). The schematic
+figures come from ``signoff sim benches/blocks/blocks.toml dac_dc dac_step
+dac_startup dac_noise --corner tt,ss_cold,ff_hot`` on commit 17f55d6, with
+the bench's reference of 10.07 uA and out at 0.6 V. A margin is the drain
+voltage above the model's saturation voltage.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 14 10 10 10 12 10
+
+   * - Figure
+     - Limit
+     - tt
+     - ss_cold
+     - ff_hot
+     - Netlist
+     - Bench
+   * - Ten-step add against 10.5 uA, unit gain error (%)
+     - -1 to 1
+     - 0.41
+     - 0.06
+     - 0.71
+     - extracted DAC
+     - dac_gain
+   * - Output capacitance at code 42 with half (fF)
+     -
+     - 18.3
+     - 19.3
+     - 17.3
+     - extracted DAC
+     - dac_gain
+   * - Unit gain error against the bench's reference (%)
+     -
+     - 0.21
+     - -0.33
+     - 0.68
+     - schematic
+     - dac_dc
+   * - Least unit margin at code 63 with half (mV)
+     - at least 50 at ss_cold
+     - 83
+     - 57
+     - 86
+     - schematic
+     - dac_dc
+   * - Least cascode margin at code 63 with half (mV)
+     -
+     - 66
+     - 32
+     - 94
+     - schematic
+     - dac_dc
+   * - Largest steering switch drop (mV)
+     - at most 50
+     - 18
+     - 24
+     - 13
+     - schematic
+     - dac_dc
+   * - Step settling to 0.1 uA (ns)
+     -
+     - 8.3
+     - 6.4
+     - 10.4
+     - schematic
+     - dac_step
+   * - pb within 1 mV after the supply ramp (ns)
+     -
+     - 99
+     - 95
+     - 107
+     - schematic
+     - dac_startup
+   * - DAC output noise at code 42 with half, 1 kHz to 1 GHz (uA rms)
+     -
+     - 0.128
+     - 0.123
+     - 0.135
+     - schematic
+     - dac_noise
+
+The DAC's load on rep_in at the receiver's operating point, the project's row
+dac_output_load (at most 15 fF), is in the table of the project's own rows
+and is missed.
 
 Calibration
 -----------
@@ -468,7 +603,7 @@ low for at least 1 us after both supplies are valid and the light off.
 .. image:: images/calibration.png
 
 The plot shows the DAC code and the flags of the link bench at tt, on the
-extracted core, before the data starts at 760 ns. The search ends at a null of
+extracted blocks, before the data starts at 760 ns. The search ends at a null of
 32, the code steps to 30 for the check below the null and then to 42 with
 half set, and cal_done rises at about 716 ns.
 
@@ -477,13 +612,13 @@ Curves
 
 The curves come from the same sign-off run, drawn by ``doc/plots.py``
 (``make datasheet``). The transimpedance and the input-referred noise density
-are from the ac and noise benches on the extracted core at each corner. The
+are from the ac and noise benches on the extracted blocks at each corner. The
 20 uA eye is the slicer's input (rep_out minus tia_out) in the link bench at
-tt, and the 12 uA eye the same at ss_cold, both on the extracted core, folded
+tt, and the 12 uA eye the same at ss_cold, both on the extracted blocks, folded
 over two unit intervals. The PRBS15 eye is the model's slicer input over a
 whole PRBS15 period with the input-referred noise added, at tt, drawn as a
 density of samples. The threshold errors are the 60 mismatch samples of the
-threshold bench, on the extracted core.
+threshold bench, on the extracted blocks.
 
 .. image:: images/transimpedance.png
 

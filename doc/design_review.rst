@@ -293,10 +293,13 @@ claim stronger than the simulation behind it.
        third more, so the replica's bandwidth, noise and supply response differ
        from the TIA's.
      - moderate
-     - Both totals are reported at every corner. The DAC's output cascode and
-       a smaller dummy come with the drawn DAC.
-     - input_load at every corner on the extracted core (rows pd_input_load,
-       replica_input_load and input_load_mismatch, reported).
+     - The DAC's output is cascoded (R14), and the dummy is sized so that
+       rep_in's total equals pd's within 5% at tt with every block extracted.
+     - input_load at every corner with all four blocks extracted (row
+       replica_load_match within 5% at tt, -0.07% in the CI run of commit
+       e69cf7f; pd_input_load, replica_input_load and input_load_mismatch
+       reported; dac_output_load at most 15 fF, missed at 20.5 to 22.9 fF
+       and pending), and loop at every corner (both phase margins).
    * - D5
      - The converter's tail sat 43 mV below saturation at ss_cold and its low
        level 63 mV above the first output inverter's threshold at ff_hot.
@@ -347,6 +350,21 @@ Review of the second phase
        every corner, amplifier_bandwidth at ss_cold, amplifier_offset at 3
        sigma over 20 samples at tt, limit reported), and the three link rows
        above.
+   * - R14
+     - A cascode on the DAC's output at ss_cold: rep_in at 0.589 V, switch
+       drops of 0.11 to 0.20 V and only 75 mV of unit margin leave the units
+       25 mV or more in triode once the cascode takes its 0.1 V.
+     - serious
+     - One output cascode a bit, every one at the same current density, so
+       the unit drains sit at one voltage at every code. Switches at 5.3 uA
+       per um (drop 24 mV or less at ss_cold), units of 1.4 by 1.75 um (W/L
+       0.8, a saturation voltage near 0.2 V), the cascode and switch copied
+       into the bias block's pb and nb branches, and the cascode gate made by
+       a replica cascode hung from a resistor string 0.3 V below vdda.
+     - dac_dc at every corner (unit, cascode and copy margins at codes 0 and
+       63 with half, switch drop, unit gain error against the reference),
+       dac_startup, dac_noise and dac_step before and after, and the cal_dac
+       configuration's row on the drawn DAC (unit gain error within 1%).
 
 Transistor-level calibration under light
 ----------------------------------------

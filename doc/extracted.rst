@@ -1,16 +1,20 @@
-Schematic against extracted core
-================================
+Schematic against extracted blocks
+==================================
 
-The receiver benches of ``signoff/photon.toml`` simulate rx_core (TIA, replica
-with its dummy capacitor, slicer) from its layout: ``make layout`` draws
-``build/gds/rx_core.gds`` with ``layout/rx_core.py``, ``signoff extract``
-extracts it with wiring capacitance only (``parasitics = "c"``), and
-``layout/merge_fingers.py`` writes each device's parallel fingers back as one
-device. The bias, DAC and gate bias blocks and the standard cells stay
-schematics in every bench, so signoff's row table says "on the schematic" for
-these rows; the core in them is the extracted one.
+The receiver benches of ``signoff/photon.toml`` simulate all four analog
+blocks from their layouts: ``make layout`` draws ``build/gds/BLOCK.gds`` with
+``layout/BLOCK.py`` for rx_core, cal_dac, bias and gate_bias, ``signoff
+extract`` extracts each with wiring capacitance only (``parasitics = "c"``),
+and ``layout/merge_fingers.py`` writes the transistors that share all four
+nets back as one device. The standard cells and the wire estimates between
+the blocks in rx_analog stay schematic, so signoff's row table says "on the
+schematic" for these rows.
 
-The table sets the two against each other at each corner. The extracted
+The core
+--------
+
+The first table sets the schematic core against the extracted core at each
+corner, with the other blocks as schematics. The extracted
 columns come from the clean-clone CI run of commit 7fb7cba (``signoff run
 signoff/photon.toml`` in ``make test``; the CI run of commit af17588, with
 the link benches' step limit at 1 ns in place of 50 ps, gave the same
@@ -111,13 +115,120 @@ the limiting amplifier it takes about a third of the bandwidth (1.57 to
 device capacitance (:doc:`failures`, "Limiting amplifier bandwidth on the
 extracted core"). The amplifier's gain is the same in both.
 
+The bias, DAC and gate bias blocks
+----------------------------------
+
+The second table sets the three blocks as schematics against the three blocks
+as drawn, with the extracted core in both. The drawn columns come from the
+clean-clone CI run of commit e69cf7f (``signoff run signoff/photon.toml`` in
+``make test``). The schematic columns come from ``signoff sim`` on a copy of
+``signoff/photon.toml`` without the three blocks' layout keys, with the
+benches ac, noise, loop, link20, post_amp, input_load and startup at the three
+corners, on the circuits of commit 3623310, which are those of e69cf7f.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt schematic
+     - tt drawn
+     - ss_cold schematic
+     - ss_cold drawn
+     - ff_hot schematic
+     - ff_hot drawn
+   * - -3 dB bandwidth (MHz)
+     - 2089
+     - 2082
+     - 1283
+     - 1279
+     - 2700
+     - 2692
+   * - Peaking (dB)
+     - 0.47
+     - 0.47
+     - 0.48
+     - 0.48
+     - 0.16
+     - 0.16
+   * - Input-referred noise to 1 GHz (uA rms)
+     - 0.214
+     - 0.210
+     - 0.231
+     - 0.228
+     - 0.229
+     - 0.225
+   * - TIA loop phase margin (deg)
+     - 69.2
+     - 69.2
+     - 66.8
+     - 66.8
+     - 74.0
+     - 74.0
+   * - Replica loop phase margin (deg)
+     - 71.0
+     - 71.1
+     - 68.9
+     - 69.4
+     - 75.5
+     - 75.4
+   * - Replica loop unity-gain frequency (MHz)
+     - 1412
+     - 1388
+     - 857
+     - 840
+     - 1879
+     - 1847
+   * - DAC load on rep_in (fF)
+     - 13.6
+     - 21.6
+     - 12.4
+     - 20.5
+     - 15.0
+     - 22.9
+   * - Load on rep_in outside the replica stage (fF)
+     - 94.3
+     - 102.3
+     - 97.9
+     - 106.0
+     - 91.0
+     - 98.9
+   * - rep_in's load against pd's (%)
+     - -7.8
+     - -0.1
+     - -3.0
+     - +5.1
+     - -13.6
+     - -6.1
+   * - Start-up settling (ns)
+     - 85.3
+     - 86.4
+     - 114.4
+     - 116.5
+     - 72.2
+     - 72.9
+   * - Link eye at 1.25 Gb/s, 20 uA, PRBS7 (UI)
+     - 0.953
+     - 0.953
+     - 0.953
+     - 0.953
+     - 0.969
+     - 0.969
+
+The transimpedance (2.857, 2.917 and 2.521 kohm), the amplifier's gain and
+bandwidth and the link20 error count (0) are the same in both. The drawn DAC
+adds about 8 fF on rep_in, most of it the wiring behind its cascodes (the
+source buses of bits 4 and 5 carry 39 fF each, a tenth of which reaches out,
+:doc:`failures`, "Output capacitance"), and the dummy is sized for the drawn
+DAC, so the loads match at tt only with the blocks drawn. Start-up settles 1
+to 2 ns later with the blocks drawn.
+
 Extracted wiring capacitance
 ----------------------------
 
 ``make layout`` prints the wiring capacitance that the extraction puts on the
-signal nets of the core (``layout/net_caps.py`` on
-``build/extracted/rx_core.spice``; the figures below are its printout in the
-same CI run). Device capacitances (junctions, gate overlap, the 75 fF MIM
+signal nets of each block (``layout/net_caps.py`` on
+``build/extracted/BLOCK.spice``; the figures below are its printout in the
+clean-clone CI run of commit e69cf7f). Device capacitances (junctions, gate overlap, the MIM
 dummy) are in the models and not in these sums. The slicer's nets are the
 first pair's outputs (n1p, n1m), the amplifier stages' outputs (a1p to limm)
 and the converter's output (conv).
@@ -142,9 +253,9 @@ and the converter's output (conv).
      - 4.2
      - 12.1
    * - rep_in
-     - 22.3
-     - 5.1
-     - 17.2
+     - 22.0
+     - 4.9
+     - 17.1
    * - xslicer_n1p
      - 3.8
      - 1.2
@@ -182,11 +293,84 @@ and the converter's output (conv).
      - 1.7
      - 1.8
 
-tia_out carries 4.7 fF more than rep_out and rep_in 5.9 fF more than pd;
+tia_out carries 4.7 fF more than rep_out and rep_in 5.6 fF more than pd;
 which wire segments make up these differences has not been broken down. Their
 effect on the matched pair is small: the replica's phase margin exceeds the
-TIA's by 2.6 to 3.2 degrees on the schematic and by 3.2 to 3.6 degrees on the
-extracted core (loop, above). The whole load on each input, photodiode,
-dummy and DAC included, is reported by the input_load bench at every corner:
-100.9 to 105.2 fF on pd and 137.6 to 142.7 fF on rep_in on the extracted
-core, 35 to 36% more on the replica's side.
+TIA's by 1.4 to 2.6 degrees with every block drawn (loop, above). The whole
+load on each input, photodiode, dummy and DAC included, is reported by the
+input_load bench at every corner: 100.9 to 105.2 fF on pd and 98.9 to
+106.0 fF on rep_in, -6.1 to +5.1% against pd, and -0.07% at tt, where the
+49 fF dummy is sized.
+
+The other blocks' nets, in the same printout (the whole wiring of each block
+is the pex figure of its sign-off: 273.6 fF in cal_dac, 302.0 fF in bias and
+133.6 fF in gate_bias):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block and net
+     - Total (fF)
+     - To vss (fF)
+     - To other nets (fF)
+   * - cal_dac out
+     - 5.2
+     - 1.1
+     - 4.2
+   * - cal_dac source4 (bit 4 bus)
+     - 39.1
+     - 1.0
+     - 38.2
+   * - cal_dac source5 (bit 5 bus)
+     - 38.5
+     - 2.7
+     - 35.9
+   * - cal_dac pb
+     - 120.9
+     - 0.4
+     - 120.6
+   * - cal_dac pc
+     - 2.9
+     - 0.1
+     - 2.8
+   * - cal_dac nb
+     - 3.1
+     - 2.8
+     - 0.3
+   * - bias pb
+     - 90.2
+     - 11.3
+     - 78.9
+   * - bias nb
+     - 19.7
+     - 9.1
+     - 10.6
+   * - bias pc
+     - 18.3
+     - 5.5
+     - 12.8
+   * - bias ntail
+     - 53.3
+     - 8.6
+     - 44.7
+   * - bias ibias
+     - 38.1
+     - 29.0
+     - 9.1
+   * - gate_bias vg
+     - 5.8
+     - 4.9
+     - 0.9
+   * - gate_bias foot
+     - 7.7
+     - 1.8
+     - 5.9
+   * - gate_bias tap0
+     - 11.0
+     - 4.6
+     - 6.3
+
+Most of pb's wiring in both blocks couples to nets other than vss; which
+nets has not been broken down. The DAC's out carries 5.2 fF of wiring of its
+own, and the source buses behind the cascodes add the rest of what the drawn
+DAC puts on rep_in.

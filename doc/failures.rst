@@ -80,7 +80,8 @@ Limiting amplifier offset (open)
    difference. The design gives a sigma of 2.8 to 3.5 uA, about 10 uA at
    3 sigma (7.97 uA at 3 sigma over the 20 samples at tt of the row
    amplifier_offset in the clean-clone CI runs of commits c238d86 and
-   af17588, extracted core), because the
+   af17588, extracted core; 6.88 uA in the CI run of commit e69cf7f, with
+   all four blocks extracted and other mismatch draws), because the
    first stage's 2 um by 0.13 um pair sees only the first pair's gain of 1.5
    to 2.2 ahead of it. The kit's threshold mismatch
    (3.9 mV um) makes that pair's offset near 11 mV. Three larger first stages
@@ -139,7 +140,10 @@ Limiting amplifier gain at ff_hot, and below the 26 dB aimed for (open)
    The chain from the slicer input to the converter's input gives 21.0 dB at
    tt and ss_cold and 18.9 dB at ff_hot on the extracted core (post_amp in
    the clean-clone CI run of commit 7fb7cba), against at least 20 dB at every
-   corner and 26 dB aimed for. Per stage the gain is 1.97 at ss_cold and 1.59
+   corner and 26 dB aimed for. In the CI run of commit e69cf7f, with the
+   bias block's shorter units, it is 21.4 dB at tt and ss_cold and 19.3 dB at
+   ff_hot: the tail unit copies now sit at 10.0 to 10.5 uA (bias sign-off,
+   bias_tail_unit) where they sat nearer 10 uA before. Per stage the gain is 1.97 at ss_cold and 1.59
    at ff_hot. The tails come from the fixed 10 uA reference, so at 85 C the
    pairs' gm/Id falls with kT/q (about 24% from 0 C), and the rppd loads are
    at bcs (the limiting level falls from 0.43 V to 0.34 V). The first pair
@@ -173,7 +177,7 @@ Limiting amplifier gain at ff_hot, and below the 26 dB aimed for (open)
    slow corner. A tail current that rises with absolute temperature (a
    constant-gm bias for the amplifier's tails) would hold gm times R across
    the corners; it is a change to the bias block and is not built. The row
-   amplifier_gain stays in signoff/pending with 18.9 dB at ff_hot. Every link
+   amplifier_gain stays in signoff/pending with 19.3 dB at ff_hot. Every link
    row is met at ff_hot on the extracted core, so this gain is not what limits
    the receiver there.
 
@@ -190,12 +194,52 @@ Output capacitance (open)
    With 2.5 um by 6 um units the DAC's output carried 38.8 fF, because each
    unit's drain reaches out through its triode switch. Units of 1.4 um by
    10 um with two fingers on one drain brought it to 30.9 fF at tt and 38.7 fF
-   at ss_cold. The 7 um units of the unit-gain fix below bring it to 24.6 fF
-   at tt, 22.6 fF at ss_cold and 32.0 fF at ff_hot (dac_dc, code 42 with half
-   set), still above the 15 fF aimed for. A common cascode in the output path
-   is the next step. Until then the replica's input carries the 75 fF dummy
-   plus this capacitance, and the replica's phase margin stays above the
-   TIA's at every corner.
+   at ss_cold, and the 7 um units of the unit-gain fix below to 24.6 fF at tt,
+   22.6 fF at ss_cold and 32.0 fF at ff_hot (dac_dc, code 42 with half set,
+   out at 0.6 V). The drawn DAC now has one output cascode a bit (design
+   review, R14), and carries 21.6 fF at tt, 20.5 fF at ss_cold and 22.9 fF at
+   ff_hot at the receiver's operating point (input_load in the clean-clone
+   CI run of commit e69cf7f, all four blocks extracted), against 15 fF.
+   The cascodes are 0.13 um long, so their gm is only about ten times their
+   output conductance, and a tenth of the capacitance behind each cascode
+   reaches out: the units' drains, the switches and the source buses of
+   bits 4 and 5, which run over the whole common-centroid array and carry
+   about 39 fF of wiring each. Three attempts:
+
+   * Cascodes at 0.65 uA per square (bit 5 6.4 um wide). Under the 1.4 by
+     7 um units they had no headroom at ff_hot, where the units alone need
+     0.31 V; under units of 2.8 by 3.5 um the DAC carried 25.3 fF at tt on
+     the schematic at 0.6 V, 22.3 fF of it through the cascodes.
+   * Units of 1.4 by 1.75 um (a saturation voltage near 0.2 V, a quarter of
+     the drain area), cascodes at 1.6 uA per square with two fingers on one
+     drain, and 1 pF on pc, which alone took about 3 fF off: 11.0 to 12.6 fF
+     on the schematic at 0.6 V (dac_dc) and 12.4 to 15.0 fF at the
+     receiver's operating point (input_load with the DAC as a schematic),
+     then 20.5 to 22.9 fF once the DAC was drawn. Taken.
+   * Other cascode sizes, in scratch copies: 1.5 times as wide made no
+     difference on the schematic (19.9 fF at ff_hot either way at the
+     receiver's operating point, in a copy that also had a narrower sink);
+     half as wide took the cascodes to the triode edge at ff_hot (21.7 to
+     27.4 fF there, with the same sink); and bits 3 to 5 at two and three
+     times the length, with the width to match, in a copy of the drawn DAC's
+     extracted netlist, gave 22.7 to 23.8 and 26.5 to 29.8 fF against 20.4
+     to 22.7 fF, because their own drains grew faster than the leak fell.
+
+   The row dac_output_load stays in ``signoff/pending`` at 22.9 fF. A
+   gain-boosted cascode on bits 4 and 5, or a source bus of those bits with
+   less wiring, is the next step. The dummy on rep_in is sized for the
+   capacitance as it is, so the two inputs' loads match at tt
+   (:doc:`design_review`, D4).
+
+Output cascode settling (open, within the sequence)
+   With the cascodes, a bit's cascode node floats while the bit is steered
+   to the dump side, so it must charge again when the bit turns on. The
+   DAC's step settles to 0.1 uA in 6.4 to 10.4 ns (dac_step, 8.3 ns at tt)
+   in place of 0.6 to 1.0 ns, and its glitch charge is 16 to 24 fC in place
+   of 5 to 6 fC. 40 ns after the code changes, the four clock cycles that
+   the search spends on a bit, the current is within 0.021 uA of its final
+   value at every corner (0.001 uA before), against steps of 1 uA, so the
+   search still decides on a settled current.
 
 Unit gain at ss_cold
    The unit current was 3.4% low at ss_cold (dac_dc gain error -3.40%, against
@@ -216,6 +260,35 @@ Unit gain at ss_cold
    most 0.81 uA over 60 samples on the schematic; the figure after it, on the
    extracted core, is in the README's table.
 
+   With the output cascodes (R14), the units are 1.4 by 1.75 um and the bias
+   block copies both the switch and the cascode into its pb and nb branches,
+   so the copies' units sit where the DAC's units sit. dac_dc on the
+   schematic (out at 0.6 V) gives a unit gain error against the bench's
+   reference current of -0.33% at ss_cold, +0.21% at tt and +0.68% at
+   ff_hot; against the ideal 10.5 uA the ten-step add reads 0.6 to 0.7%
+   higher, because the bench's 10 Mohm across its reference adds that much
+   to it. The unit margins at code 63 with half are 57 mV at ss_cold, 83 mV
+   at tt and 86 mV at ff_hot (at code 0, 285 to 542 mV), the cascodes keep
+   32 to 94 mV, and the largest switch drop is 24 mV at ss_cold. At ff_hot
+   pb sits 0.84 V high, so the pb branch's cascode copy runs 112 mV into
+   triode; a copy a quarter wider than the DAC's density holds its source
+   within 0.01 V of the DAC's there. pb settles to 1 mV in 95 to 107 ns after
+   the supply (107 to 221 ns before, dac_startup; the units' gates are a
+   quarter of their former area) and pc to 5 mV in 70 to 87 ns. The DAC's
+   noise is 0.123 to 0.135 uA rms (0.122 to 0.138 before, dac_noise).
+
+DAC margins at the crossing corners (open)
+   The string that sets pc holds the cascodes' sources a fixed drop below
+   vdda, so the margins split differently where the resistors do not follow
+   the transistors. In ``make crossings`` (dac_dc on the schematic, out at
+   0.6 V), the least unit margin at code 63 with half falls to 28.6 mV at
+   ss_1v14_0c_bcs and 32.7 mV at ss_1v14_85c, against 57 mV at ss_cold, and
+   the least cascode margin is below zero, by 1 to 11 mV, at ss_1v14_85c,
+   ff_1v14_85c, sf_1v14_85c and fs_1v14_85c, where the cascodes sit at the
+   triode edge. The DAC's step against its reference stays within -0.48% to
+   +0.79% at every crossing. A pc that tracks the units' saturation voltage,
+   in place of a resistor drop, is the fix; it is not built.
+
 Threshold error follows the null at ss_cold (open, within the limit)
    With the limiting amplifier in the slicer, the worst threshold error after
    calibration at ss_cold rose from 0.84 uA to 1.01 uA over its 20 mismatch
@@ -229,6 +302,11 @@ Threshold error follows the null at ss_cold (open, within the limit)
    the replica's gain as its input current moves) has not been isolated; the
    drawn DAC with its output cascode comes next and will be measured against
    this figure.
+
+   With the drawn DAC and its output cascodes (CI run of commit e69cf7f, all
+   four blocks extracted), the worst error is 1.08 uA at ss_cold with nulls
+   from 36 to 47, 0.91 uA at tt and 0.86 uA at ff_hot. The dependence on the
+   null has not been fitted again in that run.
 
 Testbenches
 -----------
@@ -265,7 +343,7 @@ Link bench run time
    2 ps. link2g5 at ss_cold gave 0.844 UI in CI against 0.813 UI by hand, so
    the eye's last step depends on the set-up as much as on the step limit.
 
-Sign-off run time (open)
+Sign-off run time (closed)
    The two sign-off runs should take at most 200 CPU minutes, so that a
    2-core machine finishes CI within its 120 minutes. The CI run of commit
    c238d86 took 336.3 CPU minutes on this 8-core machine (threshold about
@@ -295,6 +373,17 @@ Sign-off run time (open)
    machine of this kind is estimated, from the one sample's ratio of 128 s
    alone to 207 s under full load, at about 157 CPU minutes and 80 minutes
    of wall time; no 2-core run was made.
+
+   The drawn blocks closed it. The extraction of a drawn block lists each
+   unit source as a transistor of its own, and layout/merge_fingers.py joins
+   the transistors that share all four nets, so every unit of a DAC bit and
+   every unit of a bias branch becomes one device of the summed width (the
+   kit scales mismatch with the whole area, so the bit keeps its units'
+   spread). The DAC simulates 59 transistors in place of 115 and the bias 19
+   in place of 60. The clean-clone CI run of commit e69cf7f took 178.5 CPU
+   minutes for its five sign-off runs (175 of them in the photon
+   configuration) and 32 minutes of wall time, within the 200 allowed, and
+   the row is off signoff/pending.
 
 Threshold bench run time on the extracted core
    A threshold sample took 176 s on the schematic, and the extracted core's

@@ -53,7 +53,7 @@ def save(figure, images, name):
     print(f"plots: wrote {path} ({os.path.getsize(path) // 1024} kB)")
 
 
-# Transimpedance against frequency, extracted core
+# Transimpedance against frequency, extracted blocks
 def transimpedance(runs, images):
     figure, axes = plt.subplots(figsize=SIZE)
     for corner in CORNERS:
@@ -64,11 +64,11 @@ def transimpedance(runs, images):
     axes.set_ylim(40, 75)
     axes.grid(True, which="both", alpha=0.3)
     axes.legend()
-    axes.set_title("Photocurrent to slicer input, extracted core")
+    axes.set_title("Photocurrent to slicer input, extracted blocks")
     save(figure, images, "transimpedance.png")
 
 
-# Input-referred noise density, extracted core
+# Input-referred noise density, extracted blocks
 def noise(runs, images):
     figure, axes = plt.subplots(figsize=SIZE)
     for corner in CORNERS:
@@ -79,7 +79,7 @@ def noise(runs, images):
     axes.set_ylabel("Input-referred noise (pA/rtHz)")
     axes.grid(True, which="both", alpha=0.3)
     axes.legend()
-    axes.set_title("Input-referred current noise, extracted core")
+    axes.set_title("Input-referred current noise, extracted blocks")
     save(figure, images, "noise_density.png")
 
 
@@ -99,7 +99,7 @@ def eye(runs, images, bench, corner, amplitude, name):
     axes.set_xlabel("Time (ps)")
     axes.set_ylabel("rep_out - tia_out (mV)")
     axes.grid(True, alpha=0.3)
-    axes.set_title(f"Slicer input, PRBS7 at 1.25 Gb/s, {amplitude}, {corner}, extracted core")
+    axes.set_title(f"Slicer input, PRBS7 at 1.25 Gb/s, {amplitude}, {corner}, extracted blocks")
     save(figure, images, name)
 
 
@@ -129,7 +129,7 @@ def calibration(runs, images):
     upper.plot(time[keep] * 1e9, code[keep], color="tab:blue")
     upper.set_ylabel("DAC code")
     upper.grid(True, alpha=0.3)
-    upper.set_title("Calibration at tt, no light, extracted core")
+    upper.set_title("Calibration at tt, no light, extracted blocks")
     lower.plot(time[keep] * 1e9, done[keep], color="tab:green", label="cal_done")
     lower.plot(time[keep] * 1e9, error[keep], color="tab:red", label="cal_err")
     lower.set_xlabel("Time (ns)")

@@ -4,7 +4,7 @@ ravel-photon is a 1.25 Gb/s optical receiver front end for a short-reach optical
 
 ## Design
 
-An inverter shunt-feedback TIA, whose feedback is an rppd resistor in parallel with a triode NMOS, drives a slicer against a matched replica stage. The triode NMOS sets the transimpedance with no light and takes over at large signals, which keeps the stage out of saturation up to 200 uA p-p; the limiting amplifier after it carries the receiver to 1 mA p-p. A 6-bit bipolar current DAC at the replica's input nulls the offset between the two stages with no light and then moves the threshold to half of the nominal 20 uA signal. A SystemVerilog successive-approximation search (rx_cal) runs that calibration from a 100 MHz clock. It reads the slicer through the capture flop, clocked by clk.
+An inverter shunt-feedback TIA, whose feedback is an rppd resistor in parallel with a triode NMOS, drives a slicer against a matched replica stage. The triode NMOS sets the transimpedance with no light and takes over at large signals, which keeps the stage out of saturation up to 200 uA p-p; the limiting amplifier after it carries the receiver to 1 mA p-p. A 6-bit bipolar current DAC at the replica's input nulls the offset between the two stages with no light and then moves the threshold to half of the nominal 20 uA signal. Each bit of the DAC reaches the replica's input through a PMOS cascode of its own, and a MIM dummy sized to match makes the replica's input load equal to the photodiode side's at tt. A SystemVerilog successive-approximation search (rx_cal) runs that calibration from a 100 MHz clock. It reads the slicer through the capture flop, clocked by clk.
 
 The slicer is a resistively loaded NMOS pair with a resistor tail, followed by a limiting amplifier of three resistively loaded NMOS pairs (no inductor), a converter and one output inverter on vddd. The converter is an NMOS pair working into two PMOS diodes, whose mirror copies alone drive its output, so its levels do not follow its tail. Every tail after the first pair is made of unit mirrors of 10 uA from ntail.
 
@@ -21,25 +21,48 @@ vdda                |           |   +--------------------+       |       | code[
      (bench)   +---------+      |   |          converter, | capture flop (clk) --> cal
                +----v----+      |   |          inverter   | output buffer      --> dout
    rep_in ---->| replica |--rep_out->                     |
-     |  75 fF  +---------+          +---------^----------+
+     |  49 fF  +---------+          +---------^----------+
      |  dummy                                 | ntail
-+----+----+            nb, pb           +-----+----+
++----+----+          nb, pb, pc         +-----+----+
 | cal_dac |<----------------------------|   bias   |<--- ibias (10 uA)
 +----^----+                             +----------+
      +----- code[5:0], half through standard-cell buffers
 ```
 
-`layout/rx_core.py` draws rx_core (TIA, replica, dummy and slicer) from the kit's PCells. The bias, DAC and gate bias blocks and the logic are not drawn yet.
+## Layout
+
+Every analog block is drawn by a short KLayout script from the kit's PCells, on the primitives of `layout/draw.py`, and signed off on its own by a configuration of kind analog in `signoff/`. rx_analog stays a schematic that holds the four extracted blocks, with wire estimates on the nets between them. `make layout` builds every GDS and extracted netlist, and `make picture` redraws the pictures below from the GDS. Each area is the figure of the block's LVS check in the CI run named under Results.
+
+| Block | Script | Sign-off | Area |
+|---|---|---|---|
+| rx_core (TIA, replica, dummy, slicer) | `layout/rx_core.py` | `signoff/rx_core.toml` | 2870.7 um2 |
+| cal_dac | `layout/cal_dac.py` | `signoff/cal_dac.toml` | 4470.9 um2 |
+| bias | `layout/bias.py` | `signoff/bias.toml` | 8340.7 um2 |
+| gate_bias | `layout/gate_bias.py` | `signoff/gate_bias.toml` | 1915.7 um2 |
 
 ![rx_core layout](doc/images/rx_core_layout.png)
 
-From left to right: the 75 fF MIM dummy on rep_in; the two stages, with their PMOS and NMOS inverters interdigitated ABBA between end dummies, the two Mf devices side by side, and the four Rf strips below them (replica and TIA between two dummy strips); and the slicer. In the slicer, the first pair and the first amplifier stage are common-centroid (dummy, A, B, B, A, dummy), where offset matters most; the amplifier's load strips stand over their pairs; the converter and the output inverter sit at the top right; and the tail units stand in four rows at the right, one row a stage. Substrate and well taps ring the core, and every port of cells/rx_core.spice is labelled on metal in the top cell. `make picture` redraws the picture from the GDS.
+rx_core, from left to right: the MIM dummy on rep_in; the two stages, with their PMOS and NMOS inverters interdigitated ABBA between end dummies, the two Mf devices side by side, and the four Rf strips below them (replica and TIA between two dummy strips); and the slicer. In the slicer, the first pair and the first amplifier stage are common-centroid (dummy, A, B, B, A, dummy), where offset matters most; the amplifier's load strips stand over their pairs; the converter and the output inverter sit at the top right; and the tail units stand in four rows at the right, one row a stage.
+
+![cal_dac layout](doc/images/cal_dac_layout.png)
+
+cal_dac: the 65 unit sources (63 for the six bits and the half unit's two) stand in one array of 5 by 13 inside a ring of dummy units. Every bit is placed in pairs mirrored through the centre, so each bit's centroid, the half unit's included, falls on the array's centre and a linear gradient cancels in each bit; bit 0 and the half unit sit in the middle. The steering switches, the output cascodes, the sink and the code buffers stand beside the array, with out kept short.
+
+![bias layout](doc/images/bias_layout.png)
+
+bias: the 46 PMOS units of the pb, nb and tail branches are interleaved in four rows with dummies at the row ends, and the NMOS reference mirror (dummy, copy, reference, copy, dummy) has its cascodes above it in the same order. The resistor string of the cascode gate is one bank with a dummy segment at each end, and the four MIM filters stand beside the gates they hold.
+
+![gate_bias layout](doc/images/gate_bias_layout.png)
+
+gate_bias: the rppd tap string is one bank with a dummy segment at each end, the transmission-gate tree stands in four rows under it, one row a code bit, and the foot inverter and the copy of Mf are drawn with the TIA's finger width, length and orientation.
+
+Substrate and well taps ring every block, and every port of each subcircuit is labelled on metal in its top cell, in the subcircuit's order.
 
 ## Getting started
 
 You need the machine's EDA tools on the PATH: `signoff` (the project's sign-off command), ngspice 45 with XSPICE's `d_cosim` and its Icarus bridge (`ivlng.so`), Icarus Verilog 13, OpenROAD, Yosys, OpenVAF, Python 3, KLayout's Python module in the Python that `$PYTHON_EXE` names, and the IHP SG13G2 kit under `$PDK_ROOT`. `signoff` runs every check of the specification. Only its last line `SIGNOFF PASS` means signed off; `SIGNOFF OPEN` means that everything that failed is on the pending list, `signoff/pending`.
 
-Run the receiver at typical (calibration, then one PRBS7 period at 1.25 Gb/s and 20 uA on the extracted core). It draws and extracts the core first, then prints the error count, the eye width in unit intervals and the calibration code:
+Run the receiver at typical (calibration, then one PRBS7 period at 1.25 Gb/s and 20 uA on the extracted blocks). It draws and extracts every analog block first, then prints the error count, the eye width in unit intervals and the calibration code:
 
     make sim
 
@@ -51,27 +74,27 @@ Build everything from source and run all that CI runs (the Python tests, then `s
 
 ## Results
 
-Every figure in the first two tables was printed by `signoff run signoff/photon.toml` in `make test`, run by `.ci/run` on a clean clone of commit af17588 with an empty HOME on 2026-12-23. That run ended SIGNOFF OPEN, with three of the project's own rows pending, the limiting amplifier's gain, bandwidth and offset, and the sign-off's CPU minutes over their budget (below). The corners are those of the specification (tt: 1.20 V, 27 C; ss_cold: ss, 1.14 V, 0 C, passives wcs; ff_hot: ff, 1.26 V, 85 C, passives bcs), and each figure is the worst over the corners unless a corner is named. The Netlist column says what was simulated. "Extracted core" means that rx_core (TIA, replica and slicer) comes from its drawn layout with extracted wiring capacitance, while the bias, DAC and gate bias blocks and the standard cells are schematics; signoff's own table says "on the schematic" for these rows because those blocks have no layout. The link eyes are the benches' printouts in the same run. `doc/datasheet.rst` gives every figure at each corner, with its curves.
+Every figure in the first two tables was printed by `signoff run signoff/photon.toml` in `make test`, run by `.ci/run` on a clean clone of commit e69cf7f with an empty HOME on 2026-12-24. That run ended SIGNOFF OPEN, with four of the project's own rows pending: the limiting amplifier's gain, bandwidth and offset, and the DAC's load on rep_in. The corners are those of the specification (tt: 1.20 V, 27 C; ss_cold: ss, 1.14 V, 0 C, passives wcs; ff_hot: ff, 1.26 V, 85 C, passives bcs), and each figure is the worst over the corners unless a corner is named. The Netlist column says what was simulated. "Extracted blocks" means that all four analog blocks (rx_core, cal_dac, bias and gate_bias) come from their drawn layouts with extracted wiring capacitance, while the standard cells (code buffers, capture flop and output buffer) and the wire estimates between blocks are schematic; signoff's own table says "on the schematic" for these rows because the standard cells have no layout of the project's. The link eyes are the benches' printouts in the same run. `doc/datasheet.rst` gives every figure at each corner, with its curves.
 
 ### The specification's rows
 
 | Row | Limit | Figure | Worst at | Bench | Netlist |
 |---|---|---|---|---|---|
-| PRBS7 errors at 1.25 Gb/s, 20 uA p-p, after calibration | 0 | 0 (eye 0.95 UI or more) | every corner | link20 | extracted core |
-| PRBS7 errors at 1.25 Gb/s, 200 uA p-p | 0 | 0 (eye 0.59 UI or more) | every corner | link200 | extracted core |
-| Transimpedance at 10 MHz | at least 2.0 kohm | 2.52 kohm | ff_hot | ac | extracted core |
-| -3 dB bandwidth | at least 900 MHz | 1254 MHz | ss_cold | ac | extracted core |
-| Input-referred noise to 1 GHz | at most 0.6 uA rms | 0.232 uA rms | ff_hot | noise | extracted core |
-| TIA loop phase margin | at least 55 deg | 67.0 deg | ss_cold | loop | extracted core |
-| Replica loop phase margin | at least 55 deg | 70.6 deg | ss_cold | loop | extracted core |
-| Start-up settling after a 1 us supply ramp | at most 1000 ns | 114 ns | ss_cold | startup | extracted core |
-| Threshold error after calibration, 20 mismatch samples at each corner | at most 1.5 uA | 1.01 uA (60 samples) | ss_cold | threshold | extracted core |
-| Offset before calibration, measured in each sample (reported) | none | -4.4 to 3.3 uA (60 samples) | | threshold | extracted core |
-| Power while receiving, both supplies | at most 8 mW at tt | 1.37 mW | tt | link20 | extracted core |
-| Calibration done and clean when the data starts, each link bench | 1 | 1 | every corner | all six link benches | extracted core |
-| Model bandwidth against the extracted transistors | at most 15% | 4.3% | ss_cold | model | model against extracted core |
-| PRBS7 errors at 1.6 Gb/s, 20 uA p-p (stretch) | 0 | 0 (eye 0.94 UI or more) | every corner | link1g6 | extracted core |
-| PRBS15 vertical eye opening about the threshold, 1.5 uA threshold error applied (stretch) | at least 60% | 71.7% (0 errors at the model's output) | ff_hot | model | model |
+| PRBS7 errors at 1.25 Gb/s, 20 uA p-p, after calibration | 0 | 0 (eye 0.95 UI or more) | every corner | link20 | extracted blocks |
+| PRBS7 errors at 1.25 Gb/s, 200 uA p-p | 0 | 0 (eye 0.61 UI or more) | every corner | link200 | extracted blocks |
+| Transimpedance at 10 MHz | at least 2.0 kohm | 2.52 kohm | ff_hot | ac | extracted blocks |
+| -3 dB bandwidth | at least 900 MHz | 1279 MHz | ss_cold | ac | extracted blocks |
+| Input-referred noise to 1 GHz | at most 0.6 uA rms | 0.228 uA rms | ss_cold | noise | extracted blocks |
+| TIA loop phase margin | at least 55 deg | 66.8 deg | ss_cold | loop | extracted blocks |
+| Replica loop phase margin | at least 55 deg | 69.4 deg | ss_cold | loop | extracted blocks |
+| Start-up settling after a 1 us supply ramp | at most 1000 ns | 116 ns | ss_cold | startup | extracted blocks |
+| Threshold error after calibration, 20 mismatch samples at each corner | at most 1.5 uA | 1.08 uA (60 samples) | ss_cold | threshold | extracted blocks |
+| Offset before calibration, measured in each sample (reported) | none | -4.1 to 2.3 uA (60 samples) | | threshold | extracted blocks |
+| Power while receiving, both supplies | at most 8 mW at tt | 1.39 mW | tt | link20 | extracted blocks |
+| Calibration done and clean when the data starts, each link bench | 1 | 1 | every corner | all six link benches | extracted blocks |
+| Model bandwidth against the extracted transistors | at most 15% | 6.9% | ff_hot | model | model against extracted blocks |
+| PRBS7 errors at 1.6 Gb/s, 20 uA p-p (stretch) | 0 | 0 (eye 0.94 UI or more) | every corner | link1g6 | extracted blocks |
+| PRBS15 vertical eye opening about the threshold, 1.5 uA threshold error applied (stretch) | at least 60% | 72.1% (0 errors at the model's output) | ff_hot | model | model |
 | Calibration logic testbench failures | 0 | 0 | | sar | RTL in Icarus |
 | Outputs unknown after reset in Icarus | 0 | 0 | | sar | RTL in Icarus |
 | Worst setup slack, slow and fast Liberty, 5% derate | at least 0 ns | 6.80 ns | slow | flow | routed rx_cal |
@@ -80,30 +103,41 @@ Every figure in the first two tables was printed by `signoff run signoff/photon.
 
 The offset before calibration is the photocurrent that balances tia_out and rep_out at code 32 with half low, found by simulation in each mismatch sample; the bench fails where the search saturated. The model takes its parameters from block simulations (the inverter's gain and capacitances at the operating point, Rf and Mf, the extracted wiring and the amplifier's stages), not from the compared curve; its bandwidth is compared with the extracted receiver's ac bench. The flow bench also runs the sar testbench on the routed gate-level netlist, with 0 failures and 0 unknown outputs.
 
-### The project's own rows: limiting amplifier
+### The project's own rows: limiting amplifier and input loads
 
 These rows are the project's own, in `signoff/photon.toml`, and not among the specification's limits.
 
 | Row | Limit | Figure | Worst at | Bench | Netlist |
 |---|---|---|---|---|---|
-| PRBS7 errors at 1.25 Gb/s, 12 uA p-p (sensitivity) | 0 | 0 (eye 0.52 UI or more) | every corner | link12 | extracted core |
-| PRBS7 errors at 1.25 Gb/s, 1 mA p-p (overload) | 0 | 0 (eye 0.375 UI or more) | every corner | link1m | extracted core |
-| PRBS7 errors at 2.5 Gb/s, 20 uA p-p (rate), gate code 4 | 0 | 0 (eye 0.84 UI or more) | every corner | link2g5 | extracted core |
-| Gain from the slicer input to the converter's input, first pair included | at least 20 dB | 18.9 dB, **missed** (21.0 dB at tt and ss_cold) | ff_hot | post_amp | extracted core |
-| -3 dB bandwidth of the same chain | at least 1.5 GHz at ss_cold | 1.08 GHz, **missed** (1.57 GHz on the schematic) | ss_cold | post_amp | extracted core |
-| Converter input at full limiting (reported) | none | -339 to -432 mV | | post_amp | extracted core |
-| Amplifier offset referred to the photocurrent, 3 sigma over 20 mismatch samples | at most 3 uA at tt | 7.97 uA, **missed** (samples -4.3 to 5.0 uA) | tt | post_amp | extracted core |
-| Load on pd outside the TIA stage (reported) | none | 100.9 to 105.2 fF | | input_load | extracted core |
-| Load on rep_in outside the replica stage (reported) | none | 137.6 to 142.7 fF | | input_load | extracted core |
-| Replica input load above the photodiode side (reported) | none | 35.3 to 36.4% | | input_load | extracted core |
+| PRBS7 errors at 1.25 Gb/s, 12 uA p-p (sensitivity) | 0 | 0 (eye 0.52 UI or more) | every corner | link12 | extracted blocks |
+| PRBS7 errors at 1.25 Gb/s, 1 mA p-p (overload) | 0 | 0 (eye 0.39 UI or more) | every corner | link1m | extracted blocks |
+| PRBS7 errors at 2.5 Gb/s, 20 uA p-p (rate), gate code 4 | 0 | 0 (eye 0.84 UI or more) | every corner | link2g5 | extracted blocks |
+| Gain from the slicer input to the converter's input, first pair included | at least 20 dB | 19.3 dB, **missed** (21.4 dB at tt and ss_cold) | ff_hot | post_amp | extracted blocks |
+| -3 dB bandwidth of the same chain | at least 1.5 GHz at ss_cold | 1.08 GHz, **missed** (1.57 GHz on the schematic) | ss_cold | post_amp | extracted blocks |
+| Converter input at full limiting (reported) | none | -354 to -446 mV | | post_amp | extracted blocks |
+| Amplifier offset referred to the photocurrent, 3 sigma over 20 mismatch samples | at most 3 uA at tt | 6.88 uA, **missed** | tt | post_amp | extracted blocks |
+| Load on pd outside the TIA stage (reported) | none | 100.9 to 105.2 fF | | input_load | extracted blocks |
+| Load on rep_in outside the replica stage (reported) | none | 98.9 to 106.0 fF | | input_load | extracted blocks |
+| Replica input load against the photodiode side (reported) | none | -6.1 to +5.1% | | input_load | extracted blocks |
+| Replica input load against the photodiode side at tt | -5 to +5% | -0.07% | tt | input_load | extracted blocks |
+| DAC load on rep_in at the receiver's operating point | at most 15 fF | 22.9 fF, **missed** (20.5 to 21.6 fF at ss_cold and tt) | ff_hot | input_load | extracted blocks |
 
-No rate mode is needed: gate code 4, the code of the specification's rate, serves 2.5 Gb/s at every corner with the same calibration. The sensitivity at a bit error ratio of 1e-12 is estimated, not simulated, as the threshold (10 uA) plus its worst calibrated error plus 7.03 times the input-referred noise: 10 + 0.77 + 7.03 x 0.216 = 12.3 uA p-p at tt, 10 + 1.01 + 7.03 x 0.232 = 12.6 uA at ss_cold and 10 + 0.91 + 7.03 x 0.232 = 12.5 uA at ff_hot (threshold and noise benches of the same run). The estimate takes settled levels, so it leaves out the eye closure from intersymbol interference, and the noise figure is referred at the first pair's outputs, so it leaves out the three amplifier stages after it. The link12 bench, which has no noise, is error-free at 12 uA at every corner.
+No rate mode is needed: gate code 4, the code of the specification's rate, serves 2.5 Gb/s at every corner with the same calibration. The sensitivity at a bit error ratio of 1e-12 is estimated, not simulated, as the threshold (10 uA) plus its worst calibrated error plus 7.03 times the input-referred noise: 10 + 0.91 + 7.03 x 0.210 = 12.4 uA p-p at tt, 10 + 1.08 + 7.03 x 0.228 = 12.7 uA at ss_cold and 10 + 0.86 + 7.03 x 0.225 = 12.4 uA at ff_hot (threshold and noise benches of the same run). The estimate takes settled levels, so it leaves out the eye closure from intersymbol interference, and the noise figure is referred at the first pair's outputs, so it leaves out the three amplifier stages after it. The link12 bench, which has no noise, is error-free at 12 uA at every corner.
 
-Power while receiving at tt, both supplies, on the extracted core: 1.37 mW at 20 uA and 1.25 Gb/s (link20, the specification's row; at most 1.5 mW budgeted for the receiver), 1.43 mW at 2.5 Gb/s (link2g5, 0.57 pJ/bit), and 1.85 mW at 1 mA (link1m), where the rise is mostly the photocurrent itself, which the bench draws from vdda (0.5 mA on average). The slicer's share at tt comes from the block bench decision_delay on the schematic, with an ideal 10 uA reference on ntail (`signoff sim benches/blocks/blocks.toml decision_delay --corner tt,ss_cold,ff_hot`, with the bench as committed after 7fb7cba): 39.8 uA in the first pair, 292.9 uA in the three amplifier stages (at most 0.3 mA budgeted) and 187.8 uA in the converter and output inverter, averaged over PRBS7 data (at most 0.2 mA budgeted). The same run gives the delay from the amplifier's output to the slicer's output: at most 191 ps for a rising and 187 ps for a falling output at ss_cold (at most 200 ps), 164 and 182 ps at tt, 143 and 198 ps at ff_hot. The converter's levels and their margins at every corner and crossing are in `doc/failures.rst`, section "Slicer".
+Power while receiving at tt, both supplies, on the extracted blocks: 1.39 mW at 20 uA and 1.25 Gb/s (link20, the specification's row; at most 1.5 mW budgeted for the receiver), 1.46 mW at 2.5 Gb/s (link2g5, 0.58 pJ/bit), and 1.87 mW at 1 mA (link1m), where the rise is mostly the photocurrent itself, which the bench draws from vdda (0.5 mA on average). The slicer's share at tt comes from the block bench decision_delay on the schematic, with an ideal 10 uA reference on ntail (`signoff sim benches/blocks/blocks.toml decision_delay --corner tt,ss_cold,ff_hot`, with the bench as committed after 7fb7cba): 39.8 uA in the first pair, 292.9 uA in the three amplifier stages (at most 0.3 mA budgeted) and 187.8 uA in the converter and output inverter, averaged over PRBS7 data (at most 0.2 mA budgeted). The same run gives the delay from the amplifier's output to the slicer's output: at most 191 ps for a rising and 187 ps for a falling output at ss_cold (at most 200 ps), 164 and 182 ps at tt, 143 and 198 ps at ff_hot. The converter's levels and their margins at every corner and crossing are in `doc/failures.rst`, section "Slicer".
 
-`signoff run signoff/rx_core.toml` ended SIGNOFF PASS in the same CI run: no DRC violation, LVS match (76 devices, 8 ports), 238.4 fF of extracted wiring, a transimpedance of 2.52 kohm at ff_hot on the extracted core (ac bench, limit 2.0 kohm), and its planted layout fault caught by LVS. The core is 2912.7 um2.
+Each block's own configuration ended SIGNOFF PASS in the same CI run, with no DRC violation, an LVS match and its row met at the three corners:
 
-`doc/extracted.rst` sets the schematic and the extracted core against each other at each corner, and gives the extracted wiring capacitance of every signal net of the core. `doc/crossings.rst` holds the shortest benches at the crossings of process, supply, temperature and passives that the specification's ranges allow (made by `make crossings`, outside CI).
+| Configuration | Row on the block alone | tt | ss_cold | ff_hot | Extracted wiring |
+|---|---|---|---|---|---|
+| `signoff/rx_core.toml` | transimpedance, at least 2.0 kohm | 2.86 kohm | 2.92 kohm | 2.52 kohm | 237.9 fF |
+| `signoff/cal_dac.toml` | unit gain error, ten-step add against 10.5 uA, within 1% | 0.41% | 0.06% | 0.71% | 273.6 fF |
+| `signoff/bias.toml` | error of a unit copy on pb against 1 uA, within 2% | 0.65% | 0.69% | 0.86% | 302.0 fF |
+| `signoff/gate_bias.toml` | smallest step of vg between adjacent codes, at least 2.5 mV | 10.3 mV | 5.6 mV | 16.1 mV | 133.6 fF |
+
+The core's and the DAC's planted layout faults are caught by LVS. The block configurations report more figures: the DAC's output capacitance at code 42 with half at 0.6 V (18.3, 19.3 and 17.3 fF), one DAC sink finger on nb (15.9 to 16.1 uA), a slicer tail unit on ntail (10.0 to 10.5 uA) and vg at code 4 (1.067 to 1.077 V).
+
+`doc/extracted.rst` sets the schematic and the extracted core against each other, and the blocks as schematics against the drawn blocks, at each corner, and gives the extracted wiring capacitance of each block's signal nets. `doc/crossings.rst` holds the shortest benches at the crossings of process, supply, temperature and passives that the specification's ranges allow (made by `make crossings`, outside CI).
 
 ## Pins
 
@@ -142,31 +176,31 @@ The bench's reference current is ideal. On silicon the reference's trim toleranc
 
 ## Planted faults
 
-Each is a patch that the sign-off applies to a copy, and each is caught: a short Rf in the TIA by the transimpedance row, the Miller multiplication of the capacitance across the TIA dropped from the model by the model bandwidth row, a missing saturation of the code below the null in rx_cal by the sar bench, and crossed slicer inputs in the layout by LVS (`signoff/rx_core.toml`). The patches are in `tests/faults/`.
+Each is a patch that the sign-off applies to a copy, and each is caught: a short Rf in the TIA by the transimpedance row, the Miller multiplication of the capacitance across the TIA dropped from the model by the model bandwidth row, a missing saturation of the code below the null in rx_cal by the sar bench, crossed slicer inputs in the core's layout by LVS (`signoff/rx_core.toml`), and in the DAC's layout script, switch slices that take their bit bus by their place in the bus order instead of by their bit, by LVS (`signoff/cal_dac.toml`). The patches are in `tests/faults/`.
 
 ## Pending
 
-`signoff/pending`, which CI prints after every run, holds four items, each with its best figure and three recorded attempts in `doc/failures.rst` (sections "Slicer" and "Testbenches"):
+`signoff/pending`, which CI prints after every run, holds four items, each with its best figure and three recorded attempts in `doc/failures.rst` (sections "Slicer" and "Calibration DAC and bias"):
 
-- `photon:spec:amplifier_gain`: the limiting amplifier gives 18.9 dB at ff_hot against 20 dB (21.0 dB at tt and ss_cold). Its tails come from a fixed reference, so the gain falls with temperature; a tail current that rises with temperature is proposed and not built.
+- `photon:spec:amplifier_gain`: the limiting amplifier gives 19.3 dB at ff_hot against 20 dB (21.4 dB at tt and ss_cold). Its tails come from a fixed reference, so the gain falls with temperature; a tail current that rises with temperature is proposed and not built.
 - `photon:spec:amplifier_bandwidth`: 1.08 GHz at ss_cold on the extracted core against 1.5 GHz (1.57 GHz on the schematic); 2.4 to 4.2 fF of wiring per amplifier node moves every pole down.
-- `photon:spec:amplifier_offset`: the amplifier's offset referred to the photocurrent is 7.97 uA at 3 sigma over 20 samples at tt against 3 uA (about 10 uA over 60 samples at the three corners on the schematic). The calibration nulls it, and the threshold error after calibration stays within its limit.
-- `signoff_cpu_minutes`: the two sign-off runs took 254.4 CPU minutes against the 200 allowed (see Timings).
+- `photon:spec:amplifier_offset`: the amplifier's offset referred to the photocurrent is 6.88 uA at 3 sigma over 20 samples at tt against 3 uA. The calibration nulls it, and the threshold error after calibration stays within its limit.
+- `photon:spec:dac_output_load`: the drawn DAC carries 22.9 fF on rep_in at ff_hot against 15 fF (20.5 to 21.6 fF at the other corners). Its 0.13 um output cascodes pass about a tenth of the capacitance behind them to out, the source buses of bits 4 and 5 among it. The dummy is sized for the load as it is, so rep_in's total matches pd's at tt.
 
-Every row of the specification is met. `doc/failures.rst` also keeps one open finding under which every row is still met: the DAC's output carries 22 to 32 fF against the 15 fF aimed for, which the next issue addresses with a cascoded output.
+Every row of the specification is met. `doc/failures.rst` also keeps open findings under which every row is still met: the DAC's step settles in up to 10.4 ns with its cascodes (within 0.021 uA of its final value 40 ns after the code changes), and at some crossing corners the DAC's units keep less than 50 mV of margin and its cascodes sit at the triode edge.
 
 ## Timings
 
-The CI run named above (`.ci/run` on a clean clone with 8 cores and an empty HOME, commit af17588) took 35 minutes of wall time, and its two sign-off runs 254.4 CPU minutes, the figure that `make test` prints, against the 200 allowed: missed, and listed in `signoff/pending`. The spec check of `signoff/photon.toml` took 1906 s of wall time in it. On this machine the CI run of commit c238d86, whose benches were those of commit 7fb7cba, had taken 46 minutes and 336.3 CPU minutes, where the run of commit 7fb7cba had taken 24 minutes and 155.8 CPU minutes on the machine of that time; the threshold bench's clock in two counted bursts, its 5 ns step limit and the link benches' 1 ns limit cut that to the figure above, with every row's figure kept (`doc/failures.rst`, section "Testbenches"). A 2-core machine of this kind is estimated at about 157 CPU minutes and 80 minutes of wall time, from one threshold sample that took 128 s alone against 207 s under the full load; no 2-core run was made.
+The CI run named above (`.ci/run` on a clean clone with 8 cores and an empty HOME, commit e69cf7f) took 32 minutes of wall time, and its five sign-off runs 178.5 CPU minutes, the figure that `make test` prints, within the 200 allowed; the spec check of `signoff/photon.toml` took 1326 s of wall time and 175 of those CPU minutes. The run of commit af17588 had taken 254.4 CPU minutes on the same machine. The cut comes from drawing the blocks: the extraction of each drawn block lists every unit source as a transistor of its own, and `layout/merge_fingers.py` joins the units that share all four nets (every unit of a DAC bit, every unit of a bias branch) into one device of the summed width, so the DAC simulates 59 transistors in place of the 115 of its schematic and the bias 19 in place of 60. The kit scales a transistor's mismatch with its whole area, so a merged bit keeps the spread of its units' sum. A 2-core machine of this kind is estimated, not run, at about 110 CPU minutes and 55 minutes of wall time, from the ratio of one threshold sample's run time alone and under the full load of the sign-off in the earlier runs.
 
 ## Documents
 
 - `doc/datasheet.rst`: the datasheet, with every figure at each corner and its curves (`make datasheet` redraws them from the last `make test`).
 - `doc/design_review.rst`: the failing cases found in the plan and in the reviews, their fixes and the benches that cover them.
 - `doc/failures.rst`: design failures met while building the receiver, the open findings, and the first-cut report.
-- `doc/extracted.rst`: schematic against extracted core at each corner, and the extracted wiring capacitance.
+- `doc/extracted.rst`: the blocks as schematics against the blocks as drawn at each corner, and the extracted wiring capacitance of each block's signal nets.
 - `doc/crossings.rst`: the crossing corners (generated by `make crossings`).
-- `signoff/rx_core.toml`: the core's layout sign-off (DRC, LVS, extraction, one row on the core alone).
+- `signoff/rx_core.toml`, `signoff/cal_dac.toml`, `signoff/bias.toml` and `signoff/gate_bias.toml`: each block's layout sign-off (DRC, LVS, extraction, one row on the block alone).
 - `signoff/photon.toml`: the blocks, the benches, the project's own rows and the planted faults. `signoff/photon.limits.toml` holds the specification's limits and is a locked copy.
 
 ## Layout of the repository
@@ -179,7 +213,7 @@ The CI run named above (`.ci/run` on a clean clone with 8 cores and an empty HOM
 | benches/ | ngspice decks, the photodiode bench model, the loop bench script and the model bench; block benches in benches/blocks, crossing benches in benches/crossings |
 | photon/ | Stimulus writer, PRBS generator and error counter |
 | tests/ | Python tests, the records they read (tests/cases/) and the planted faults (tests/faults/) |
-| layout/ | The core's layout script, its picture script, the finger merge and the wiring capacitance sum |
+| layout/ | One layout script a block and their drawing primitives (draw.py), the picture script, the finger merge and the wiring capacitance sum |
 | model/ | The Verilog-A behavioural model of the front end |
 | flow/ | The OpenROAD flow configuration, constraints and scripts of rx_cal, and its bench |
 | doc/ | The datasheet and its curves, the review table, the failure notes and the comparisons |
