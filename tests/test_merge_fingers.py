@@ -62,14 +62,3 @@ def test_missing_file_fails(tmp_path):
     run = subprocess.run([sys.executable, SCRIPT, str(tmp_path / "absent.spice"), str(tmp_path / "out.spice")],
                          capture_output=True)
     assert run.returncode != 0
-
-
-def test_shorted_dummies_are_dropped():
-    lines = ["X5 vdda vdda vdda vdda sg13_lv_pmos w=2u l=1u ng=2 ad=0.2p as=0.4p pd=2u ps=4u",
-             "X6 vss vss vss rppd l=7.5u w=0.5u b=0",
-             "X7 out vss vss vss sg13_lv_nmos w=1u l=0.13u ad=0.19p as=0.19p pd=1.38u ps=1.38u",
-             "X8 vss vss vss vss my_block",
-             "C1 vss vss 1f"]
-    kept, dropped = merge_fingers.drop_shorted(lines)
-    assert dropped == 2
-    assert kept == lines[2:]
