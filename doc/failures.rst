@@ -343,7 +343,7 @@ Link bench run time
    2 ps. link2g5 at ss_cold gave 0.844 UI in CI against 0.813 UI by hand, so
    the eye's last step depends on the set-up as much as on the step limit.
 
-Sign-off run time (closed)
+Sign-off run time (open)
    The two sign-off runs should take at most 200 CPU minutes, so that a
    2-core machine finishes CI within its 120 minutes. The CI run of commit
    c238d86 took 336.3 CPU minutes on this 8-core machine (threshold about
@@ -374,7 +374,7 @@ Sign-off run time (closed)
    alone to 207 s under full load, at about 157 CPU minutes and 80 minutes
    of wall time; no 2-core run was made.
 
-   The drawn blocks closed it. The extraction of a drawn block lists each
+   The drawn blocks cut it. The extraction of a drawn block lists each
    unit source as a transistor of its own, and layout/merge_fingers.py joins
    the transistors that share all four nets, so every unit of a DAC bit and
    every unit of a bias branch becomes one device of the summed width (the
@@ -382,8 +382,17 @@ Sign-off run time (closed)
    spread). The DAC simulates 59 transistors in place of 115 and the bias 19
    in place of 60. The clean-clone CI run of commit e69cf7f took 178.5 CPU
    minutes for its five sign-off runs (175 of them in the photon
-   configuration) and 32 minutes of wall time, within the 200 allowed, and
-   the row is off signoff/pending.
+   configuration) and 32 minutes of wall time, within the 200 allowed. The
+   same decks took 203.3 CPU minutes in the CI run of commit 1234735, which
+   changed only documents, so the machine's own spread between runs of the
+   same decks is about 14%. Dropping the 132 shorted dummies (every
+   terminal on one net) from the extracted netlists, commit b85d9cf, gave
+   205.4 CPU minutes and moved the mismatch draws, so it was taken back. The item stays in signoff/pending
+   at 205.4 CPU minutes. The time is in the calibration's clock edges in the
+   threshold bench (about 62%) and the link benches (about 28%); stopping the
+   clock during the link benches' data would save about a fifth of their
+   edges but would leave the capture flop idle while data is received, which
+   the chip does not do, so it was not done.
 
 Threshold bench run time on the extracted core
    A threshold sample took 176 s on the schematic, and the extracted core's
