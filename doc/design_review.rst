@@ -99,8 +99,9 @@ Findings of the first review
      - rep_in carried about 55 fF where pd carried 130 fF, which moved the
        replica's phase margin by up to 13 degrees.
      - moderate
-     - A 75 fF MIM dummy from rep_in to vdda.
-     - loop (row replica_phase_margin).
+     - A MIM dummy from rep_in to vdda, 75 fF at first and 49 fF once the
+       DAC was drawn with its cascodes (D4).
+     - loop (row replica_phase_margin), input_load (row replica_load_match).
    * - R11
      - A ramp slow enough for a 0.02 uA delay error took 11 minutes a run, 690
        CPU minutes for 60 runs.

@@ -384,15 +384,17 @@ Sign-off run time (open)
    minutes for its five sign-off runs (175 of them in the photon
    configuration) and 32 minutes of wall time, within the 200 allowed. The
    same decks took 203.3 CPU minutes in the CI run of commit 1234735, which
-   changed only documents, so the machine's own spread between runs of the
-   same decks is about 14%. Dropping the 132 shorted dummies (every
+   changed only documents. Dropping the 132 shorted dummies (every
    terminal on one net) from the extracted netlists, commit b85d9cf, gave
-   205.4 CPU minutes and moved the mismatch draws, so it was taken back. The item stays in signoff/pending
-   at 205.4 CPU minutes. The time is in the calibration's clock edges in the
-   threshold bench (about 62%) and the link benches (about 28%); stopping the
-   clock during the link benches' data would save about a fifth of their
-   edges but would leave the capture flop idle while data is received, which
-   the chip does not do, so it was not done.
+   205.4 CPU minutes and moved the mismatch draws, so it was taken back.
+   The CI run of commit 3265c18, documents only, gave every figure of the run
+   of e69cf7f again and took 218.5 CPU minutes, so the figure for the same
+   decks rose from run to run by up to 22%. The item stays in
+   signoff/pending at 218.5 CPU minutes. The time is in the calibration's
+   clock edges in the threshold bench (about 62%) and the link benches
+   (about 28%). Stopping the clock during the link benches' data would save
+   about a fifth of their edges, but it would leave the capture flop idle
+   while data is received, which the chip does not do, so it was not done.
 
 Threshold bench run time on the extracted core
    A threshold sample took 176 s on the schematic, and the extracted core's

@@ -186,13 +186,13 @@ Each is a patch that the sign-off applies to a copy, and each is caught: a short
 - `photon:spec:amplifier_bandwidth`: 1.08 GHz at ss_cold on the extracted core against 1.5 GHz (1.57 GHz on the schematic); 2.4 to 4.2 fF of wiring per amplifier node moves every pole down.
 - `photon:spec:amplifier_offset`: the amplifier's offset referred to the photocurrent is 6.88 uA at 3 sigma over 20 samples at tt against 3 uA. The calibration nulls it, and the threshold error after calibration stays within its limit.
 - `photon:spec:dac_output_load`: the drawn DAC carries 22.9 fF on rep_in at ff_hot against 15 fF (20.5 to 21.6 fF at the other corners). Its 0.13 um output cascodes pass about a tenth of the capacitance behind them to out, the source buses of bits 4 and 5 among it. The dummy is sized for the load as it is, so rep_in's total matches pd's at tt.
-- `signoff_cpu_minutes`: the sign-off runs took 203.3 and 205.4 CPU minutes in the last two CI runs against the 200 allowed (178.5 in the run of commit e69cf7f, on the same decks; see Timings).
+- `signoff_cpu_minutes`: the sign-off runs took 203.3 to 218.5 CPU minutes in the last three CI runs against the 200 allowed (178.5 in the run of commit e69cf7f, on the same decks; see Timings).
 
 Every row of the specification is met. `doc/failures.rst` also keeps open findings under which every row is still met: the DAC's step settles in up to 10.4 ns with its cascodes (within 0.021 uA of its final value 40 ns after the code changes), and at some crossing corners the DAC's units keep less than 50 mV of margin and its cascodes sit at the triode edge.
 
 ## Timings
 
-The CI run named above (`.ci/run` on a clean clone with 8 cores and an empty HOME, commit e69cf7f) took 32 minutes of wall time, and its five sign-off runs 178.5 CPU minutes, the figure that `make test` prints; the spec check of `signoff/photon.toml` took 1326 s of wall time and 175 of those CPU minutes. The same decks took 203.3 CPU minutes in the CI run of commit 1234735 (documents only) and 205.4 in that of commit b85d9cf (shorted dummies dropped from the extracted netlists, since taken back), each about 35 minutes of wall time, so the machine's spread between runs is about 14% and the figure is over the 200 allowed: missed, and listed in `signoff/pending`. The run of commit af17588, before the blocks were drawn, had taken 254.4 CPU minutes on the same machine. The cut comes from drawing the blocks: the extraction of each drawn block lists every unit source as a transistor of its own, and `layout/merge_fingers.py` joins the units that share all four nets (every unit of a DAC bit, every unit of a bias branch) into one device of the summed width, so the DAC simulates 59 transistors in place of the 115 of its schematic and the bias 19 in place of 60. The kit scales a transistor's mismatch with its whole area, so a merged bit keeps the spread of its units' sum. About 62% of the time is the threshold bench and 28% the link benches, most of it in the calibration's clock edges. A 2-core machine of this kind is estimated, not run, at about 125 CPU minutes and 65 minutes of wall time, from the ratio of one threshold sample's run time alone and under the full load of the sign-off in the earlier runs.
+The CI run named above (`.ci/run` on a clean clone with 8 cores and an empty HOME, commit e69cf7f) took 32 minutes of wall time, and its five sign-off runs 178.5 CPU minutes, the figure that `make test` prints; the spec check of `signoff/photon.toml` took 1326 s of wall time and 175 of those CPU minutes. The same decks took 203.3 CPU minutes in the CI run of commit 1234735 (documents only), 205.4 in that of commit b85d9cf (shorted dummies dropped from the extracted netlists, since taken back) and 218.5 in that of commit 3265c18 (documents only, every figure the same as in the run of e69cf7f), each 33 to 35 minutes of wall time. The machine's figure for the same decks rose from run to run by up to 22%, and it is over the 200 allowed: missed, and listed in `signoff/pending`. The run of commit af17588, before the blocks were drawn, had taken 254.4 CPU minutes on the same machine. The cut comes from drawing the blocks: the extraction of each drawn block lists every unit source as a transistor of its own, and `layout/merge_fingers.py` joins the units that share all four nets (every unit of a DAC bit, every unit of a bias branch) into one device of the summed width, so the DAC simulates 59 transistors in place of the 115 of its schematic and the bias 19 in place of 60. The kit scales a transistor's mismatch with its whole area, so a merged bit keeps the spread of its units' sum. About 62% of the time is the threshold bench and 28% the link benches, most of it in the calibration's clock edges. A 2-core machine of this kind is estimated, not run, at about 125 to 135 CPU minutes and 65 to 70 minutes of wall time, from the ratio of one threshold sample's run time alone and under the full load of the sign-off in the earlier runs.
 
 ## Documents
 
