@@ -43,7 +43,7 @@ build/gds/%.gds: layout/%.py layout/draw.py
 	@mkdir -p $(dir $@)
 	$(PYTHON_EXE) layout/$*.py $@
 
-# signal nets whose wiring make layout prints, besides the core's own
+# signal nets whose wiring make layout prints; none given prints the core's own
 NETS_cal_dac := out source4 source5 pb pc nb
 NETS_bias := pb nb pc ntail ibias
 NETS_gate_bias := vg foot tap0
@@ -53,11 +53,8 @@ build/extracted/%_merged.spice: build/gds/%.gds layout/merge_fingers.py layout/n
 	$(PYTHON) layout/merge_fingers.py build/extracted/$*.spice $@
 	$(PYTHON) layout/net_caps.py build/extracted/$*.spice $(NETS_$*)
 
-build/extracted/rx_core_merged.spice: build/gds/rx_core.gds layout/merge_fingers.py layout/net_caps.py cells/rx_core.spice \
-		cells/tia.spice cells/slicer.spice
-	signoff extract signoff/rx_core.toml rx_core --out build/extract-log/rx_core --to build/extracted
-	$(PYTHON) layout/merge_fingers.py build/extracted/rx_core.spice $@
-	$(PYTHON) layout/net_caps.py build/extracted/rx_core.spice
+# The core's netlist also depends on its stages, and net_caps.py prints its nets by default.
+build/extracted/rx_core_merged.spice: cells/tia.spice cells/slicer.spice
 
 # committed layout pictures, made from the drawn blocks
 picture: $(GDS)

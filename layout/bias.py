@@ -4,7 +4,7 @@
 import os
 import sys
 
-from draw import box, draw_ring, label, Mos, pcell, Resistor, stack, start, substrate_tap, via, well_tap, wire
+from draw import bank, box, draw_ring, label, mim, Mos, short_strip, stack, start, substrate_tap, via, well_tap, wire
 
 layout, top = start("bias")
 
@@ -155,12 +155,7 @@ def draw_diodes(x0, rail_y, rail_left):
 def draw_string(x0, y0, strip_y):
     """Cascode gate string: ten rppd segments in a meander between two dummy segments."""
     w, l = SEGMENT
-    strips = [Resistor(w, l, x0 + 0.9 * index, y0) for index in range(SEGMENTS + 2)]
-    for index, strip in enumerate(strips):
-        left = strip.box[0] + (0.02 if index == 0 else 0)
-        right = strip.box[2] - (0.02 if index == len(strips) - 1 else 0)
-        for name in ("pSD", "EXTBlock"):
-            box(name, left, strip.box[1], right, strip.box[3])
+    strips = bank(w, [x0 + 0.9 * index for index in range(SEGMENTS + 2)], [l] * (SEGMENTS + 2), y0)
 
     # Join the segments, odd joints at the bottom
     for joint in range(1, SEGMENTS):
@@ -170,10 +165,7 @@ def draw_string(x0, y0, strip_y):
 
     # Short each dummy across its heads and tie it to the substrate strip
     for strip in (strips[0], strips[-1]):
-        (x, bottom), (_, top_y) = strip.heads
-        via(1, x, bottom)
-        via(1, x, top_y)
-        wire("Metal2", x, bottom, x, top_y, 0.3)
+        short_strip(strip)
         head = strip.head_boxes[0]
         box("Metal1", head[0], strip_y, head[2], head[3])
 
@@ -296,11 +288,8 @@ def draw_cascodes(x0, y0):
 
 def draw_filter(side, x, y, island_y):
     """Gate filter MIM with its top plate out on TopMetal1 to a Metal5 island at its right."""
-    pcell("cmim", {"w": f"{side}u", "l": f"{side}u"}, x, y)
     x_island = x + side + 0.6 + 0.71 + 0.31
-    box("TopMetal1", x + side - 1.5, island_y - 0.82, x_island + 0.82, island_y + 0.82)
-    pcell("via_stack", {"b_layer": "Metal5", "t_layer": "TopMetal1", "vn_columns": 1, "vn_rows": 1,
-                        "vt1_columns": 1, "vt1_rows": 1}, x_island, island_y)
+    mim(side, x, y, (x_island, island_y))
     return (x_island, island_y), (x - 0.6, y - 0.6, x + side + 0.6, y + side + 0.6)
 
 

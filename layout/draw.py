@@ -234,3 +234,34 @@ def draw_ring(x1, y1, x2, y2):
             box("Activ", x, y, x + 0.6, y + 0.2)
             box("pSD", x - 0.03, y, x + 0.63, y + 0.2)
             box("Metal1", x + 0.02, y, x + 0.58, y + 0.2)
+
+
+def bank(w, lefts, lengths, y):
+    """Abutted rppd strips of width w, with pSD and EXTBlock filled across them."""
+    strips = [Resistor(w, length, x, y) for x, length in zip(lefts, lengths)]
+
+    # Fill pSD and EXTBlock across the bank, because the PCell narrows both at the heads
+    # and abutted strips would leave 40 nm notches there.
+    for index, strip in enumerate(strips):
+        left = strip.box[0] + (0.02 if index == 0 else 0)
+        right = strip.box[2] - (0.02 if index == len(strips) - 1 else 0)
+        for name in ("pSD", "EXTBlock"):
+            box(name, left, y, right, strip.box[3])
+    return strips
+
+
+def short_strip(strip):
+    """Shorts a dummy strip across its heads on Metal2."""
+    (x, bottom), (_, top_y) = strip.heads
+    via(1, x, bottom)
+    via(1, x, top_y)
+    wire("Metal2", x, bottom, x, top_y, 0.3)
+
+
+def mim(size, x, y, island):
+    """Square MIM at x, y with its top plate brought out on TopMetal1 to a Metal5 island."""
+    pcell("cmim", {"w": f"{size}u", "l": f"{size}u"}, x, y)
+    x_island, y_island = island
+    box("TopMetal1", x + size - 1.5, y_island - 0.82, x_island + 0.82, y_island + 0.82)
+    pcell("via_stack", {"b_layer": "Metal5", "t_layer": "TopMetal1", "vn_columns": 1, "vn_rows": 1,
+                        "vt1_columns": 1, "vt1_rows": 1}, x_island, y_island)

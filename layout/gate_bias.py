@@ -4,7 +4,7 @@
 import os
 import sys
 
-from draw import box, draw_ring, label, Mos, pcell, Resistor, stack, start, substrate_tap, via, well_tap, wire
+from draw import bank, box, draw_ring, label, mim, Mos, pcell, short_strip, stack, start, substrate_tap, via, well_tap, wire
 
 layout, top = start("gate_bias")
 
@@ -129,12 +129,7 @@ def draw_row(level, inputs):
 
 def draw_string():
     """Tap string: 16 abutted rppd strips between two dummies, joined end to end in a meander."""
-    strips = [Resistor(0.5, 8, STRIP_PITCH * index, STRING_Y) for index in range(18)]
-    for index, strip in enumerate(strips):
-        left = strip.box[0] + (0.02 if index == 0 else 0)
-        right = strip.box[2] - (0.02 if index == len(strips) - 1 else 0)
-        for name in ("pSD", "EXTBlock"):
-            box(name, left, strip.box[1], right, strip.box[3])
+    strips = bank(0.5, [STRIP_PITCH * index for index in range(18)], [8] * 18, STRING_Y)
 
     # Join the segments: tap k lies between strips k and k + 1, odd taps at the bottom
     taps = {}
@@ -148,10 +143,7 @@ def draw_string():
 
     # Short each dummy across its heads
     for strip in (strips[0], strips[17]):
-        (x, bottom), (_, top_y) = strip.heads
-        via(1, x, bottom)
-        via(1, x, top_y)
-        wire("Metal2", x, bottom, x, top_y, 0.3)
+        short_strip(strip)
     return strips, taps, vdda
 
 
@@ -195,11 +187,7 @@ def draw_foot(x, y):
 def draw_cap(x, y, vg_point):
     """Gate filter: a 20 um MIM, top plate out on TopMetal1 to a Metal5 island on vg."""
     size = 20.0
-    pcell("cmim", {"w": f"{size}u", "l": f"{size}u"}, x, y)
-    x_island, y_vg = vg_point
-    box("TopMetal1", x + size - 1.5, y_vg - 0.82, x_island + 0.82, y_vg + 0.82)
-    pcell("via_stack", {"b_layer": "Metal5", "t_layer": "TopMetal1", "vn_columns": 1, "vn_rows": 1,
-                        "vt1_columns": 1, "vt1_rows": 1}, x_island, y_vg)
+    mim(size, x, y, vg_point)
     return (x - 0.6, y - 0.6, x + size + 0.6, y + size + 0.6)
 
 

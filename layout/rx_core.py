@@ -4,7 +4,7 @@
 import os
 import sys
 
-from draw import box, draw_ring, label, Mos, pcell, Resistor, stack, start, substrate_tap, via, well_tap, wire
+from draw import bank, box, draw_ring, label, mim, Mos, Resistor, stack, start, substrate_tap, via, well_tap, wire
 
 layout, top = start("rx_core")
 
@@ -112,13 +112,10 @@ def draw_dummy_cap(x_right, y_track, vdda_point):
     """Photodiode dummy on rep_in: a MIM of about 49 fF, top plate to the track, bottom plate to vdda."""
     size = 5.64
     x_cap, y_cap = x_right - 4.0 - size, y_track - size / 2
-    pcell("cmim", {"w": f"{size}u", "l": f"{size}u"}, x_cap, y_cap)
 
-    # Bring the top plate out on TopMetal1 to an island of Metal5 and down to the track
+    # Bring the top plate out to an island of Metal5 and down to the track
     x_island = x_right - 1.2
-    box("TopMetal1", x_cap + size - 1.5, y_track - 0.82, x_island + 0.82, y_track + 0.82)
-    pcell("via_stack", {"b_layer": "Metal5", "t_layer": "TopMetal1", "vn_columns": 1, "vn_rows": 1,
-                        "vt1_columns": 1, "vt1_rows": 1}, x_island, y_track)
+    mim(size, x_cap, y_cap, (x_island, y_track))
     via(4, x_island, y_track)
 
     # Join the bottom plate to the vdda rail through a Metal5 arm
@@ -166,20 +163,6 @@ def centroid_gates(row, upper_y, lower_y):
     return gates_a, gates_b
 
 
-def bank(lefts, lengths, y):
-    """Abutted rppd strips, w=1u, with pSD and EXTBlock filled across them."""
-    strips = [Resistor(1, length, x, y) for x, length in zip(lefts, lengths)]
-
-    # Fill pSD and EXTBlock across the bank, because the PCell narrows both at the heads
-    # and abutted strips would leave 40 nm notches there.
-    for index, strip in enumerate(strips):
-        left = strip.box[0] + (0.02 if index == 0 else 0)
-        right = strip.box[2] - (0.02 if index == len(strips) - 1 else 0)
-        for name in ("pSD", "EXTBlock"):
-            box(name, left, y, right, strip.box[3])
-    return strips
-
-
 def draw_slicer(x0, y0):
     """Draws the slicer with its lower left corner at x0, y0 and returns its terminals.
 
@@ -193,9 +176,9 @@ def draw_slicer(x0, y0):
     stage_upper_y, stage_lower_y = y0 + 4.0, y0 + 2.6
 
     # Place the loads in three banks over their pairs
-    first_bank = bank([x0 + 1.08 + 1.4 * index for index in range(5)], [18, 15.2, 18, 18, 18], y0 + 7.9)
-    second_bank = bank([x0 + 11.36 + 1.4 * index for index in range(4)], [17] * 4, y0 + 8.0)
-    third_bank = bank([x0 + 17.56 + 1.4 * index for index in range(8)], [17] * 8, y0 + 8.0)
+    first_bank = bank(1, [x0 + 1.08 + 1.4 * index for index in range(5)], [18, 15.2, 18, 18, 18], y0 + 7.9)
+    second_bank = bank(1, [x0 + 11.36 + 1.4 * index for index in range(4)], [17] * 4, y0 + 8.0)
+    third_bank = bank(1, [x0 + 17.56 + 1.4 * index for index in range(8)], [17] * 8, y0 + 8.0)
     tail_resistor, r2, r1 = first_bank[1], first_bank[2], first_bank[3]
     loads = {"a1p": second_bank[1], "a1m": second_bank[2], "a2m": third_bank[1], "a2p": third_bank[2],
              "limp": third_bank[5], "limm": third_bank[6]}
