@@ -30,11 +30,15 @@ LINK_link1m   := 1.25 1000
 LINK_link2g5  := 2.5 20
 LINKS := link20 link200 link1g6 link12 link1m link2g5
 
-stimulus: $(LINKS:%=$(STIM)/%.inc)
+stimulus: $(LINKS:%=$(STIM)/%.inc) $(STIM)/los13.inc
 
 $(STIM)/%.inc: $(PHOTON) Makefile
 	$(PYTHON) -m photon.stimulus $@ --rate-gbps $(word 1,$(LINK_$*)) \
 		--amplitude-ua $(word 2,$(LINK_$*)) --start-ns 760
+
+# loss-of-signal record: eight whole PRBS7 periods at 13 uA from 760 ns, to 1572.8 ns
+$(STIM)/los13.inc: $(PHOTON) Makefile
+	$(PYTHON) -m photon.stimulus $@ --rate-gbps 1.25 --amplitude-ua 13 --start-ns 760 --periods 8
 
 # block layouts and their extracted netlists with parallel fingers merged
 layout: $(GDS) $(BLOCKS:%=build/extracted/%_merged.spice)

@@ -5,24 +5,12 @@ Receiver decision threshold after a supply ramp and calibration
 .include benches/calibration.spice
 .option method=gear reltol=1e-4
 
-* both supplies ramp in 1 us
-vvdda vdda_pin 0 pwl(0 0 1u {vdd})
-rvdda vdda_pin vdda 0.5
-vvddd vddd_pin 0 pwl(0 0 1u {vddd})
-rvddd vddd_pin vddd 0.5
+* no loss-of-signal mode
+.param los_en = 0
 
-* Release reset the minimum reset time (1 us) after both supplies are valid
-vrst rst_src 0 pwl(0 0 2u 0 2.0001u {vddd})
-rrst rst_src rst_n 1k
-
-* Run the clock for the first 50 ns (5 cycles), then only from 50 ns before reset is
-* released until calibration is done (75 cycles), stopping in the low phase. Reset holds
-* every register, so the edges in between would change nothing and cost most of the run
-* time. Two pulse sources with a pulse count, in series, give the two bursts; a source
-* that ran all the time would still set a time point at every corner of its pulses.
-vclk_reset clock_reset 0 pulse(0 {vddd} 5n 100p 100p 4.9n 10n 5)
-vclk_cal clk_src clock_reset pulse(0 {vddd} 1955n 100p 100p 4.9n 10n 75)
-rclk clk_src clk 200
+* supply ramp, reset and calibration clock
+.include benches/ramped.spice
+rclk clock_cal clk 200
 
 * Photocurrent sweeps from -12 to 12 uA and back in reset, where the code is 32 with
 * half low, then ramps up to 20 uA and back after calibration, 200 ns each way. The

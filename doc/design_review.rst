@@ -366,6 +366,32 @@ Review of the second phase
        63 with half, switch drop, unit gain error against the reference),
        dac_startup, dac_noise and dac_step before and after, and the cal_dac
        configuration's row on the drawn DAC (unit gain error within 1%).
+   * - R15
+     - The deassert level was first stated as 13.5 uA with a row of 12.5 to
+       14.5 uA, but the data threshold is centred on 10.0 uA, so the null plus
+       13 codes with half is centred on 13.0 uA, and a sample with the worst
+       calibrated error (0.84 uA) fell to 12.16 uA, below the row.
+     - moderate
+     - Every level is stated from the 10.0 uA centre, and the row is centred
+       on the nominal deassert level: 11.0 to 13.0 uA about 12.0 uA.
+     - threshold_los at every corner (row los_deassert_level, with the assert
+       level and the hysteresis in dB reported), and the sar bench's
+       loss-of-signal cases, which hold the raised threshold to 11.5 to
+       12.5 uA above the dark level.
+   * - R16
+     - With three hysteresis steps and los_en high, a 12 uA signal never
+       crosses the raised threshold (12.5 to 13.5 uA), so los never falls and
+       the receiver's sensitivity in this mode lies above its own deassert
+       level.
+     - serious
+     - Two steps: the deassert level is centred on 12.0 uA and stays below
+       13 uA with the worst calibrated error, a hysteresis of 1.6 dB
+       electrical. A null above 51, which cannot take the two steps, sets
+       cal_err in this mode.
+     - los at every corner with 13 uA light (rows los_calibrated,
+       los_deassert_time, los_assert_time and los_errors), threshold_los (row
+       los_deassert_level), and the sar bench's cases at the top of the range
+       (nulls of 51 and 52 with the mode on, 52 with it off).
 
 Transistor-level calibration under light
 ----------------------------------------

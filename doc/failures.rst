@@ -486,6 +486,30 @@ Reset release not synchronised
    two-register synchroniser now asserts reset at once and releases the
    logic two clock edges after rst_n rises, and the sequence takes 66 cycles.
 
+Placement density with loss-of-signal mode
+   The window and change counters, the last-sample register and los added 12
+   flip-flops, and the synthesised rx_cal grew to 4777 um2 (319 cells). The
+   flow stopped in global placement with a density above 1.0, because the
+   72 by 72 um core was then 92% full. The core is now 91.2 by 90.7 um inside
+   a 127 by 128 um die, and the flow routes with no violation (``python3
+   flow/bench.py``: setup slack 4.91 ns, hold slack 0.114 ns).
+
+Raised code wrapped after a late los_en
+   The range check at the end of the search allows nulls up to 53 with the
+   mode off and up to 51 with it on. With los_en raised after a calibration
+   with the mode off, a null of 52 or 53 plus 12 codes wrapped to code 0 or
+   1 in six bits, a threshold far below the dark level. The raised code now
+   saturates at 63, and the sar bench runs that case (null 52, mode turned on
+   and off again after calibration).
+
+PRBS phase of the sar bench
+   The bench's bit period became a variable so that one case can run at
+   2.5 Gb/s. Declared without a value, it held 0 at time zero, and the PRBS
+   process ran through zero delays until the first initial block set it,
+   which moved the PRBS phase against the clock. Every case still passed,
+   but the light-stop residual changed from 1.63 to 1.07 uA. The variable now
+   starts at the bit period, and the bench gives 1.63 uA again.
+
 First-cut report
 ----------------
 

@@ -1,7 +1,8 @@
 #!/usr/bin/env python3
 # Datasheet curves
 # Generates the datasheet's PNG plots in doc/images (committed) from the run
-# folders of the last signoff run of signoff/photon.toml (make datasheet).
+# folders of the last signoff run of signoff/photon.toml (make datasheet), or
+# the named plots alone from the run folders of a signoff sim run.
 
 import csv
 import os
@@ -17,6 +18,7 @@ CORNERS = ("tt", "ss_cold", "ff_hot")
 COLOURS = {"tt": "tab:blue", "ss_cold": "tab:green", "ff_hot": "tab:red"}
 UNIT_INTERVAL_S = 0.8e-9
 DATA_START_S = 760e-9
+LOS_LIGHT_S = (760e-9, 1572.8e-9)
 SIZE = (5.6, 3.4)
 
 
@@ -139,6 +141,30 @@ def calibration(runs, images):
     save(figure, images, "calibration.png")
 
 
+# Loss of signal at tt: light, dout, los and the code
+def loss_of_signal(runs, images):
+    folder = run_folder(runs, "tt", "los")
+    time, code, los = table(os.path.join(folder, "los_timing.txt"), ("time", "code_value", "los_value"))
+    dout_time, dout = table(os.path.join(folder, "dout.txt"), ("time", "v(dout)"))
+    figure, (light, output, flag, codes) = plt.subplots(4, 1, figsize=(5.6, 5.0), sharex=True,
+                                                        gridspec_kw={"height_ratios": [1, 1, 1, 2]})
+    on, off = LOS_LIGHT_S[0] * 1e9, LOS_LIGHT_S[1] * 1e9
+    light.plot([0, on, on, off, off, time[-1] * 1e9], [0, 0, 13, 13, 0, 0], color="tab:orange")
+    light.set_ylim(0, 16)
+    light.set_ylabel("Light\n(uA p-p)")
+    light.set_title("Loss of signal at tt, 13 uA PRBS7, extracted blocks")
+    output.plot(dout_time * 1e9, dout, color="tab:blue", linewidth=0.5)
+    output.set_ylabel("dout (V)")
+    flag.plot(time * 1e9, los, color="tab:red")
+    flag.set_ylabel("los")
+    codes.plot(time * 1e9, code, color="tab:green")
+    codes.set_ylabel("DAC code")
+    codes.set_xlabel("Time (ns)")
+    for axes in (light, output, flag, codes):
+        axes.grid(True, alpha=0.3)
+    save(figure, images, "loss_of_signal.png")
+
+
 # Threshold error of every mismatch sample
 def threshold(runs, images):
     path = os.path.join(runs, "spec", "values.csv")
@@ -167,18 +193,29 @@ def threshold(runs, images):
     save(figure, images, "threshold_error.png")
 
 
+PLOTS = {
+    "transimpedance": transimpedance,
+    "noise": noise,
+    "eye_link20": lambda runs, images: eye(runs, images, "link20", "tt", "20 uA", "eye_link20.png"),
+    "eye_link12": lambda runs, images: eye(runs, images, "link12", "ss_cold", "12 uA", "eye_link12.png"),
+    "eye_prbs15_model": model_eye,
+    "calibration": calibration,
+    "loss_of_signal": loss_of_signal,
+    "threshold_error": threshold,
+}
+
+
 def main():
-    if len(sys.argv) != 3:
-        fail("usage: plots.py SIGNOFF_RUN IMAGES")
-    runs, images = sys.argv[1:]
+    if len(sys.argv) < 3:
+        fail("usage: plots.py SIGNOFF_RUN IMAGES [PLOT ...]")
+    runs, images = sys.argv[1:3]
+    names = sys.argv[3:] or list(PLOTS)
+    unknown = [name for name in names if name not in PLOTS]
+    if unknown:
+        fail(f"no plot named {', '.join(unknown)}; the plots are {', '.join(PLOTS)}")
     os.makedirs(images, exist_ok=True)
-    transimpedance(runs, images)
-    noise(runs, images)
-    eye(runs, images, "link20", "tt", "20 uA", "eye_link20.png")
-    eye(runs, images, "link12", "ss_cold", "12 uA", "eye_link12.png")
-    model_eye(runs, images)
-    calibration(runs, images)
-    threshold(runs, images)
+    for name in names:
+        PLOTS[name](runs, images)
 
 
 if __name__ == "__main__":

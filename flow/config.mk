@@ -22,8 +22,8 @@ export HOLD_SLACK_MARGIN = 0.1
 export SETUP_SLACK_MARGIN = 0.1
 
 # Place the core on the site grid (0.48 um by 3.78 um) inside the supply ring
-export DIE_AREA = 0 0 108 108
-export CORE_AREA = 17.76 18.9 89.76 90.72
+export DIE_AREA = 0 0 127 128
+export CORE_AREA = 17.76 18.9 108.96 109.62
 export PLACE_DENSITY_LB_ADDON = 0.2
 
 # Keep the clock tree within the fanout limit of 8

@@ -81,11 +81,37 @@ def level_at(times, values, time):
 
 
 def transmitted(order, lead, bits):
-    """Bits sent: the last `lead` bits of the period, then one whole period."""
+    """Bits sent: the last `lead` bits of the period, then `bits` bits of the repeated period."""
     period = prbs(order)
-    if bits > len(period):
-        raise ValueError("bits exceeds one PRBS period")
-    return period[len(period) - lead:] + period[:bits]
+    if lead > len(period):
+        raise ValueError("lead exceeds one PRBS period")
+    repeats = -(-bits // len(period))
+    return period[len(period) - lead:] + (period * repeats)[:bits]
+
+
+def first_fall(times, values, threshold, after_s):
+    """Instant at which the record first falls through the threshold after a given time.
+
+    The record must be above the threshold at that time, since a fall is only
+    meaningful from the high level.
+    """
+    if level_at(times, values, after_s) <= threshold:
+        raise RecordError(f"record is not above {threshold:.4g} at {after_s:.4g} s")
+    index = bisect_left(times, after_s)
+    for number in range(max(index, 1), len(times)):
+        v0, v1 = values[number - 1], values[number]
+        if v0 > threshold >= v1:
+            t0, t1 = times[number - 1], times[number]
+            return t0 + (t1 - t0) * (v0 - threshold) / (v0 - v1)
+    raise RecordError(f"record never falls through {threshold:.4g} after {after_s:.4g} s")
+
+
+def record_start_after(instant_s, *, start_s, bit_s, order=7, lead=8):
+    """Start of the first lead-in and period of a repeated PRBS that begins at or after an instant."""
+    period_s = ((1 << order) - 1) * bit_s
+    periods = math.ceil((instant_s - start_s + lead * bit_s) / period_s - 1e-9)
+    periods = max(periods, 1 if lead > 0 else 0)
+    return start_s + periods * period_s - lead * bit_s
 
 
 def widest_free_run(counts):
@@ -132,6 +158,24 @@ def count_errors(times, values, *, bit_s, start_s, threshold, order=7, lead=8, b
     return Result(errors=fewest, bits=bits, eye_ui=0.0, delay_ns=step * bit_s / PHASES_PER_BIT * 1e9)
 
 
+def start_after_fall(args, bit_s, start_s, threshold):
+    """Start of the first lead-in and period after the --after record falls, and the bits from there to the light's end."""
+    after = args.after
+    if not os.path.isabs(after) and "SIGNOFF_DIR" in os.environ:
+        after = os.path.join(os.environ["SIGNOFF_DIR"], after)
+    if args.end_ns is None:
+        raise RecordError("--after needs --end-ns, the time at which the light ends")
+    print(f"error counter: reading {after}", file=sys.stderr)
+    fall_times, fall_values = read_record(after)
+    fall_s = first_fall(fall_times, fall_values, threshold, start_s)
+    begin_s = record_start_after(fall_s, start_s=start_s, bit_s=bit_s, order=args.order, lead=args.lead)
+    bits = math.floor((args.end_ns * 1e-9 - begin_s) / bit_s + 1e-6) - args.lead
+    if bits < (1 << args.order) - 1:
+        raise RecordError(f"the light ends at {args.end_ns:.4g} ns, before a whole period after the fall "
+                          f"at {fall_s * 1e9:.4g} ns")
+    return begin_s, bits
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("record", nargs="?", help="wrdata file (default: $SIGNOFF_DIR/dout.txt)")
@@ -142,6 +186,10 @@ def main(argv=None):
     parser.add_argument("--bits", type=int, default=127)
     parser.add_argument("--threshold", type=float, help="logic threshold in volts (default: half of vddd)")
     parser.add_argument("--prefix", default="", help="prefix for the printed figure names")
+    parser.add_argument("--after", help="count every bit from the first period boundary after this record (a "
+                        "second wrdata file, relative to $SIGNOFF_DIR) falls to --end-ns; the light repeats its "
+                        "period from --start-ns")
+    parser.add_argument("--end-ns", type=float, help="time at which the light ends (with --after)")
     args = parser.parse_args(argv)
 
     record = args.record
@@ -153,16 +201,23 @@ def main(argv=None):
     if threshold is None:
         threshold = float(os.environ.get("SIGNOFF_VDDD", os.environ.get("SIGNOFF_VDD", "1.2"))) / 2
 
+    bit_s = 1e-9 / args.rate_gbps
+    start_s = args.start_ns * 1e-9
     print(f"error counter: reading {record}", file=sys.stderr)
     try:
         times, values = read_record(record)
-        result = count_errors(times, values, bit_s=1e-9 / args.rate_gbps, start_s=args.start_ns * 1e-9,
-                              threshold=threshold, order=args.order, lead=args.lead, bits=args.bits)
+        bits = args.bits
+        if args.after is not None:
+            start_s, bits = start_after_fall(args, bit_s, start_s, threshold)
+        result = count_errors(times, values, bit_s=bit_s, start_s=start_s,
+                              threshold=threshold, order=args.order, lead=args.lead, bits=bits)
     except RecordError as error:
         print(f"error counter: {error}", file=sys.stderr)
         return 1
 
     prefix = args.prefix
+    if args.after is not None:
+        print(f"{prefix}check_start_ns = {start_s * 1e9:.2f}")
     print(f"{prefix}errors = {result.errors}")
     print(f"{prefix}bits = {result.bits}")
     print(f"{prefix}eye_ui = {result.eye_ui:.4f}")

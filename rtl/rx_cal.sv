@@ -5,15 +5,20 @@
 module rx_cal #(
   parameter int unsigned BitCycles   = 4,
   parameter int unsigned CheckCycles = 16,
-  parameter int unsigned StepsAbove  = 10
+  parameter int unsigned StepsAbove  = 10,
+  parameter int unsigned LosSteps    = 2,
+  parameter int unsigned LosWindow   = 64,
+  parameter int unsigned LosChanges  = 8
 ) (
   input  logic       clk,
   input  logic       rst_n,
   input  logic       cmp,
+  input  logic       los_en,
   output logic [5:0] code,
   output logic       half,
   output logic       cal_done,
-  output logic       cal_err
+  output logic       cal_err,
+  output logic       los
 );
 
   typedef enum logic [2:0] {
@@ -26,21 +31,31 @@ module rx_cal #(
     Failed
   } state_t;
 
-  localparam int unsigned CountWidth = $clog2(CheckCycles + 1);
-  localparam logic [5:0]  TopCode    = 6'd63 - 6'(StepsAbove);
-  localparam logic [5:0]  StepsBelow = 6'd2;
+  localparam int unsigned CountWidth  = $clog2(CheckCycles + 1);
+  localparam int unsigned WindowWidth = $clog2(LosWindow);
+  localparam int unsigned ChangeWidth = $clog2(LosChanges + 1);
+  localparam logic [5:0]  TopCode     = 6'd63 - 6'(StepsAbove);
+  localparam logic [5:0]  LosTopCode  = TopCode - 6'(LosSteps);
+  localparam logic [5:0]  StepsBelow  = 6'd2;
 
-  state_t                state;
-  logic [1:0]            reset_sync;
-  logic                  run_n;
-  logic                  cmp_sync;
-  logic [2:0]            bit_index;
-  logic [CountWidth-1:0] count;
-  logic                  range_err;
-  logic                  light_seen;
-  logic [5:0]            trial_bit;
-  logic [5:0]            kept;
-  logic [5:0]            null_code;
+  state_t                 state;
+  logic [1:0]             reset_sync;
+  logic                   run_n;
+  logic                   cmp_sync;
+  logic [2:0]             bit_index;
+  logic [CountWidth-1:0]  count;
+  logic                   range_err;
+  logic                   light_seen;
+  logic [5:0]             trial_bit;
+  logic [5:0]             kept;
+  logic [5:0]             null_code;
+  logic [5:0]             top_code;
+  logic [5:0]             raised_code;
+  logic                   cmp_last;
+  logic                   changed;
+  logic [WindowWidth-1:0] window;
+  logic [ChangeWidth-1:0] changes;
+  logic [ChangeWidth-1:0] window_changes;
 
   // Release reset on the clock
   // rst_n comes from a pin with no timing to clk, so it asserts at once and
@@ -64,6 +79,17 @@ module rx_cal #(
   assign trial_bit = 6'b1 << bit_index;
   assign kept      = cmp_sync ? code : (code & ~trial_bit);
 
+  // Leave room above the data threshold for the raised one
+  assign top_code = los_en ? LosTopCode : TopCode;
+
+  // Saturate the raised code for a null that the range check let through
+  // with the mode off, in case los_en rises after calibration
+  assign raised_code = (null_code > LosTopCode) ? 6'd63 : null_code + 6'(StepsAbove + LosSteps);
+
+  // Count changes of the synchronised output, saturating at the decision count
+  assign changed        = cmp_sync ^ cmp_last;
+  assign window_changes = (changes == ChangeWidth'(LosChanges)) ? changes : changes + ChangeWidth'(changed);
+
   always_ff @(posedge clk or negedge run_n) begin
     if (!run_n) begin
       state      <= Search;
@@ -74,7 +100,13 @@ module rx_cal #(
       count      <= '0;
       range_err  <= 1'b0;
       light_seen <= 1'b0;
+      los        <= 1'b0;
+      cmp_last   <= 1'b0;
+      window     <= '0;
+      changes    <= '0;
     end else begin
+      cmp_last <= cmp_sync;
+
       case (state)
         Search: begin
           if (count == CountWidth'(BitCycles - 1)) begin
@@ -82,7 +114,7 @@ module rx_cal #(
             if (bit_index == 3'd0) begin
               // Drop below the null to look for data light
               null_code <= kept;
-              range_err <= (kept == 6'd0) || (kept > TopCode);
+              range_err <= (kept == 6'd0) || (kept > top_code);
               code      <= (kept > StepsBelow) ? kept - StepsBelow : 6'd0;
               state     <= SettleBelow;
             end else begin
@@ -131,10 +163,41 @@ module rx_cal #(
           light_seen <= light_seen | cmp_sync;
           if (count == CountWidth'(CheckCycles - 1)) begin
             count <= '0;
-            if (range_err || light_seen || cmp_sync) state <= Failed;
-            else                                     state <= Done;
+            if (range_err || light_seen || cmp_sync) begin
+              state <= Failed;
+            end else begin
+              state <= Done;
+              // Raise the threshold and report no signal until light is seen
+              if (los_en) begin
+                los  <= 1'b1;
+                code <= raised_code;
+              end
+            end
           end else begin
             count <= count + 1'b1;
+          end
+        end
+
+        // Watch for loss of signal in windows of the synchronised output
+        Done: begin
+          if (!los_en) begin
+            los     <= 1'b0;
+            code    <= null_code + 6'(StepsAbove);
+            window  <= '0;
+            changes <= '0;
+          end else if (window == WindowWidth'(LosWindow - 1)) begin
+            window  <= '0;
+            changes <= '0;
+            if (window_changes == ChangeWidth'(LosChanges)) begin
+              los  <= 1'b0;
+              code <= null_code + 6'(StepsAbove);
+            end else if (window_changes == '0) begin
+              los  <= 1'b1;
+              code <= raised_code;
+            end
+          end else begin
+            window  <= window + 1'b1;
+            changes <= window_changes;
           end
         end
 

@@ -11,7 +11,9 @@ module rx_cal_tb;
   localparam real LightUa      = 20.0;
   localparam int  RunCycles    = 80;
   localparam int  StepsAbove   = 10;
+  localparam int  LosSteps     = 2;
   localparam int  SearchEnd    = 3 + 2 + 24;
+  localparam real LosTimeNs    = 1500.0;
 
   logic       clk;
   logic       rst_n;
@@ -21,10 +23,14 @@ module rx_cal_tb;
   logic       half;
   logic       cal_done;
   logic       cal_err;
+  logic       los_en;
+  logic       los;
 
   real    offset_ua;
   real    threshold_ua;
   real    photo_ua;
+  real    light_ua = LightUa;
+  real    bit_ns = BitPeriod;
   logic   clock_on;
   logic   light_on;
   logic   reset_seen;
@@ -35,15 +41,20 @@ module rx_cal_tb;
   integer light_stop_cases;
   real    worst_residual_ua;
   integer cases;
+  integer los_cases;
+  real    worst_assert_ns;
+  real    worst_deassert_ns;
 
   rx_cal dut (
     .clk      (clk),
     .rst_n    (rst_n),
     .cmp      (cmp),
+    .los_en   (los_en),
     .code     (code),
     .half     (half),
     .cal_done (cal_done),
-    .cal_err  (cal_err)
+    .cal_err  (cal_err),
+    .los      (los)
   );
 
   // Clock that can be stopped
@@ -53,11 +64,12 @@ module rx_cal_tb;
     if (clock_on) clk = ~clk;
   end
 
-  // PRBS7 light at 1.25 Gb/s
+  // PRBS7 light, 1.25 Gb/s unless a case sets another rate
   initial lfsr = 7'h7f;
-  always #(BitPeriod) begin
+  always begin
+    #(bit_ns);
     lfsr     = {lfsr[5:0], lfsr[6] ^ lfsr[5]};
-    photo_ua = (light_on && lfsr[0]) ? LightUa : 0.0;
+    photo_ua = (light_on && lfsr[0]) ? light_ua : 0.0;
   end
 
   // Front end: threshold follows the DAC after the analog settling time
@@ -73,13 +85,14 @@ module rx_cal_tb;
 
   // Count unknown outputs at every clock edge once reset has been asserted
   always @(clk) begin
-    if (reset_seen && ((^{code, half, cal_done, cal_err}) === 1'bx)) unknown_outputs = unknown_outputs + 1;
+    if (reset_seen && ((^{code, half, cal_done, cal_err, los}) === 1'bx)) unknown_outputs = unknown_outputs + 1;
   end
 
   // Calibrate once; light_cycles > 0 turns the light off that many cycles after reset
   task automatic run_calibration(input real offset, input logic light, input int light_cycles = 0);
     offset_ua    = offset;
     threshold_ua = offset;
+    light_ua     = LightUa;
     light_on     = light;
     clock_on     = 1'b1;
     rst_n        = 1'b0;
@@ -96,8 +109,8 @@ module rx_cal_tb;
 
   task automatic fail(input string what);
     failures = failures + 1;
-    $display("FAIL %s: offset %0.2f uA, code %0d, half %0b, done %0b, err %0b",
-             what, offset_ua, code, half, cal_done, cal_err);
+    $display("FAIL %s: offset %0.2f uA, code %0d, half %0b, done %0b, err %0b, los_en %0b, los %0b",
+             what, offset_ua, code, half, cal_done, cal_err, los_en, los);
   endtask
 
   // Check one dark calibration against the threshold it should reach
@@ -152,6 +165,107 @@ module rx_cal_tb;
     end
   endtask
 
+  // Threshold that the code and half give, in uA above the dark level
+  function automatic real threshold_now();
+    threshold_now = $itor(code) - 32.0 + (half ? 0.5 : 0.0) + offset_ua;
+  endfunction
+
+  // Wait for los to reach a level and return the time taken, or -1 after the limit
+  task automatic wait_los(input logic level, input real limit_ns, output real waited_ns);
+    real started;
+    started = $realtime;
+    waited_ns = -1.0;
+    while ($realtime - started < limit_ns) begin
+      #(ClockPeriod / 2);
+      if (los === level) begin
+        waited_ns = $realtime - started;
+        break;
+      end
+    end
+  endtask
+
+  // Hold los at one level for several windows of light
+  task automatic check_los_holds(input logic level, input real light, input string what);
+    integer cycle;
+    light_ua = light;
+    light_on = 1'b1;
+    for (cycle = 0; cycle < 200; cycle = cycle + 1) begin
+      #(ClockPeriod);
+      if (los !== level) begin
+        fail(what);
+        break;
+      end
+    end
+  endtask
+
+  // Light at a level clearly above the raised threshold must drop los in time
+  task automatic check_los_falls(input real light, input string what);
+    real waited;
+    light_ua = light;
+    light_on = 1'b1;
+    wait_los(1'b0, 2.0 * LosTimeNs, waited);
+    if (waited < 0.0) begin
+      fail({what, ": los never fell"});
+    end else begin
+      if (waited > worst_deassert_ns) worst_deassert_ns = waited;
+      if (waited > LosTimeNs) fail({what, ": los fell too late"});
+      #(5 * ClockPeriod);
+      if (threshold_now() < 9.5 || threshold_now() > 10.5) fail({what, ": data threshold not restored"});
+    end
+  endtask
+
+  // Loss of the light must raise los in time and raise the threshold by the hysteresis
+  task automatic check_los_rises(input string what);
+    real waited;
+    light_on = 1'b0;
+    wait_los(1'b1, 2.0 * LosTimeNs, waited);
+    if (waited < 0.0) begin
+      fail({what, ": los never rose"});
+    end else begin
+      if (waited > worst_assert_ns) worst_assert_ns = waited;
+      if (waited > LosTimeNs) fail({what, ": los rose too late"});
+      #(5 * ClockPeriod);
+      if (threshold_now() < 11.5 || threshold_now() > 12.5) fail({what, ": raised threshold outside 11.5 to 12.5 uA"});
+    end
+  endtask
+
+  // One loss-of-signal sequence after a dark calibration at an offset
+  task automatic check_los(input real offset);
+    los_cases = los_cases + 1;
+    cases     = cases + 1;
+    bit_ns    = BitPeriod;
+    run_calibration(offset, 1'b0);
+    if (!cal_done || cal_err) begin
+      fail("loss-of-signal calibration did not finish cleanly");
+      return;
+    end
+    if (los !== 1'b1) fail("los low after calibration in the dark");
+    if (threshold_now() < 11.5 || threshold_now() > 12.5) fail("raised threshold outside 11.5 to 12.5 uA");
+
+    // Below and inside the hysteresis from the dark
+    check_los_holds(1'b1, 9.0, "los fell at 9 uA");
+    check_los_holds(1'b1, 11.0, "los fell at 11 uA, inside the hysteresis");
+
+    // Above it, then inside it again from the light
+    check_los_falls(13.0, "13 uA light");
+    check_los_holds(1'b0, 11.0, "los rose at 11 uA, inside the hysteresis");
+
+    // Light that stops and returns
+    check_los_rises("loss of 11 uA light");
+    check_los_falls(13.0, "13 uA light returning");
+    check_los_rises("loss of 13 uA light");
+
+    // Twice the rate, and light below the hysteresis after light
+    bit_ns = BitPeriod / 2;
+    check_los_falls(13.0, "13 uA light at 2.5 Gb/s");
+    check_los_holds(1'b0, 20.0, "los rose at 20 uA, 2.5 Gb/s");
+    light_ua = 9.0;
+    check_los_rises("fall to 9 uA light at 2.5 Gb/s");
+    bit_ns = BitPeriod;
+    light_on = 1'b0;
+    if (!cal_done || cal_err) fail("calibration flags moved in loss-of-signal mode");
+  endtask
+
   initial begin
     integer step;
     failures         = 0;
@@ -166,6 +280,12 @@ module rx_cal_tb;
     offset_ua        = 0.0;
     threshold_ua     = 0.0;
     photo_ua         = 0.0;
+    light_ua         = LightUa;
+    bit_ns           = BitPeriod;
+    los_en           = 1'b0;
+    los_cases        = 0;
+    worst_assert_ns   = 0.0;
+    worst_deassert_ns = 0.0;
 
     // Reset with no clock: outputs must be known
     $display("sar bench: reset test");
@@ -173,11 +293,11 @@ module rx_cal_tb;
     #1 rst_n = 1'b0;
     reset_seen = 1'b1;
     #5;
-    if (((^{code, half, cal_done, cal_err}) === 1'bx)) begin
+    if (((^{code, half, cal_done, cal_err, los}) === 1'bx)) begin
       unknown_outputs = unknown_outputs + 1;
-      $display("FAIL unknown output in reset without a clock: %b %b %b %b", code, half, cal_done, cal_err);
+      $display("FAIL unknown output in reset without a clock: %b %b %b %b %b", code, half, cal_done, cal_err, los);
     end
-    if (code !== 6'd32 || half !== 1'b0 || cal_done !== 1'b0 || cal_err !== 1'b0)
+    if (code !== 6'd32 || half !== 1'b0 || cal_done !== 1'b0 || cal_err !== 1'b0 || los !== 1'b0)
       fail("reset values");
 
     // Offsets across and beyond the range
@@ -227,6 +347,59 @@ module rx_cal_tb;
     else if ($itor(code) - 32.0 + 0.5 - 4.2 < 9.5 || $itor(code) - 32.0 + 0.5 - 4.2 > 10.5)
       fail("threshold after a stopped clock");
 
+    // Loss of signal: the dark calibration, then light below, inside and above the hysteresis
+    $display("sar bench: loss of signal");
+    los_en = 1'b1;
+    for (step = -6; step <= 6; step = step + 1) check_los(1.37 * step + 0.21);
+
+    // Reset while los is high, then a clean calibration again
+    $display("sar bench: reset while los is high");
+    run_calibration(2.6, 1'b0);
+    cases = cases + 1;
+    if (los !== 1'b1) fail("los low before the reset");
+    rst_n = 1'b0;
+    #(ClockPeriod);
+    if (los !== 1'b0 || code !== 6'd32 || half !== 1'b0 || cal_done !== 1'b0)
+      fail("reset while los was high left the outputs set");
+    rst_n = 1'b1;
+    #(RunCycles * ClockPeriod);
+    if (!cal_done || cal_err || los !== 1'b1) fail("calibration after a reset while los was high");
+
+    // Nulls at the top of the range: 51 takes the raised code, 52 cannot
+    $display("sar bench: nulls at the top of the range");
+    run_calibration(-19.4, 1'b0);
+    cases = cases + 1;
+    if (!cal_done || cal_err || code !== 6'd63 || los !== 1'b1) fail("null 51 in loss-of-signal mode");
+    run_calibration(-20.4, 1'b0);
+    cases = cases + 1;
+    if (cal_done || !cal_err) fail("null 52 in loss-of-signal mode not flagged");
+    los_en = 1'b0;
+    run_calibration(-20.4, 1'b0);
+    cases = cases + 1;
+    if (!cal_done || cal_err || code !== 6'd62) fail("null 52 with the mode off");
+
+    // The mode turned on after that calibration saturates the raised code
+    los_en = 1'b1;
+    #(30 * ClockPeriod);
+    if (los !== 1'b0) fail("los rose before a whole window after the mode turned on");
+    #(100 * ClockPeriod);
+    if (los !== 1'b1 || code !== 6'd63) fail("raised code of null 52 after the mode turned on");
+    los_en = 1'b0;
+    #(3 * ClockPeriod);
+    if (los !== 1'b0 || code !== 6'd62) fail("mode turned off again");
+
+    // Mode off: light and dark leave los low and the data threshold in place
+    $display("sar bench: loss of signal off");
+    run_calibration(-3.3, 1'b0);
+    cases = cases + 1;
+    check_los_holds(1'b0, 13.0, "los rose with the mode off, 13 uA light");
+    light_on = 1'b0;
+    check_los_holds(1'b0, 0.0, "los rose with the mode off, dark");
+    if (threshold_now() < 9.5 || threshold_now() > 10.5) fail("data threshold moved with the mode off");
+
+    $display("los_cases = %0d", los_cases);
+    $display("los_assert_ns = %0.1f", worst_assert_ns);
+    $display("los_deassert_ns = %0.1f", worst_deassert_ns);
     $display("cases = %0d", cases);
     $display("undetected_light = %0d", undetected_light);
     $display("light_stop_cases = %0d", light_stop_cases);

@@ -4,7 +4,7 @@ ravel-photon is a 1.25 Gb/s optical receiver front end for a short-reach optical
 
 ## Design
 
-An inverter shunt-feedback TIA, whose feedback is an rppd resistor in parallel with a triode NMOS, drives a slicer against a matched replica stage. The triode NMOS sets the transimpedance with no light and takes over at large signals, which keeps the stage out of saturation up to 200 uA p-p; the limiting amplifier after it carries the receiver to 1 mA p-p. A 6-bit bipolar current DAC at the replica's input nulls the offset between the two stages with no light and then moves the threshold to half of the nominal 20 uA signal. Each bit of the DAC reaches the replica's input through a PMOS cascode of its own, and a MIM dummy sized to match makes the replica's input load equal to the photodiode side's at tt. A SystemVerilog successive-approximation search (rx_cal) runs that calibration from a 100 MHz clock. It reads the slicer through the capture flop, clocked by clk.
+An inverter shunt-feedback TIA, whose feedback is an rppd resistor in parallel with a triode NMOS, drives a slicer against a matched replica stage. The triode NMOS sets the transimpedance with no light and takes over at large signals, which keeps the stage out of saturation up to 200 uA p-p; the limiting amplifier after it carries the receiver to 1 mA p-p. A 6-bit bipolar current DAC at the replica's input nulls the offset between the two stages with no light and then moves the threshold to half of the nominal 20 uA signal. Each bit of the DAC reaches the replica's input through a PMOS cascode of its own, and a MIM dummy sized to match makes the replica's input load equal to the photodiode side's at tt. A SystemVerilog successive-approximation search (rx_cal) runs that calibration from a 100 MHz clock. It reads the slicer through the capture flop, clocked by clk. rx_cal also has a loss-of-signal mode, selected by the pin los_en, in which the same slicer and DAC give the los output its amplitude hysteresis.
 
 The slicer is a resistively loaded NMOS pair with a resistor tail, followed by a limiting amplifier of three resistively loaded NMOS pairs (no inductor), a converter and one output inverter on vddd. The converter is an NMOS pair working into two PMOS diodes, whose mirror copies alone drive its output, so its levels do not follow its tail. Every tail after the first pair is made of unit mirrors of 10 uA from ntail.
 
@@ -27,6 +27,8 @@ vdda                |           |   +--------------------+       |       | code[
 | cal_dac |<----------------------------|   bias   |<--- ibias (10 uA)
 +----^----+                             +----------+
      +----- code[5:0], half through standard-cell buffers
+
+rx_cal also takes los_en and drives los (loss-of-signal mode).
 ```
 
 ## Layout
@@ -156,6 +158,8 @@ This is the one pin table of the project; the datasheet refers to it.
 | dout | out | Received bit, high while the photocurrent exceeds the threshold |
 | cal_done | out | Calibration finished with a clean check |
 | cal_err | out | Offset out of range, or light seen during calibration |
+| los_en | static in | Loss-of-signal mode. Low: calibration alone, as the specification asks. High: los is driven and the threshold has amplitude hysteresis |
+| los | out | Loss of signal, high while no light is received. Valid while cal_done is high, low otherwise and always low with los_en low |
 
 ## Calibration
 
@@ -174,9 +178,37 @@ The calibration nulls the limiting amplifier's offset with the rest, since the s
 
 The bench's reference current is ideal. On silicon the reference's trim tolerance moves the threshold by ten steps times that tolerance.
 
+## Loss of signal
+
+Loss of signal is a mode of rx_cal with no analog block of its own: the slicer and the DAC that calibrate the receiver also set the levels at which los changes. With los_en low, rx_cal runs the calibration above and nothing else, and los stays low. Every bench of the specification runs that way.
+
+With los_en high, the calibration runs as above. When it ends clean, rx_cal raises los and loads the null plus 12 codes with half, two codes above the data threshold, so the deassert level is centred on 12.0 uA and the assert level is the data threshold, centred on 10.0 uA. rx_cal then counts the changes of the synchronised slicer output from one clock cycle to the next, in windows of 64 cycles (640 ns at 100 MHz) that start when cal_done rises. At the end of a window:
+
+| Changes in the window | los | Code |
+|---|---|---|
+| 8 or more | low | null + 10 with half (data threshold, 10.0 uA) |
+| none | high | null + 12 with half (raised threshold, 12.0 uA) |
+| 1 to 7 | unchanged | unchanged |
+
+Sampling 1.25 Gb/s PRBS7 at 100 MHz steps 12.5 bits a sample (25 bits at 2.5 Gb/s), so a window of received data holds about 32 changes, and one in the dark none. Both times are at most two windows plus the synchroniser, about 1.3 us. While los is high and the light stays below the raised threshold, dout stays low, since the raised threshold squelches it. Light between the two levels leaves los as it is.
+
+```
+time (ns)  716         760                        1356        1573                   2636
+clk windows |<- window 0 ------------------------->|<- window 1 --------->|<- window 2 ->|
+light       ____________/^^^^^^^^^ 13 uA PRBS7 ^^^^^^^^^^^^^^^^^^^\___________________________
+cal_done    _/^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
+los         _/^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^\__________________________________/^^^^^^^
+code        search | null + 12                     | null + 10                          | null + 12
+dout        ____________ data above 12 uA __________ data above 10 uA ____________________________
+```
+
+The times in the diagram are those of the los bench at tt (below): calibration ends at about 716 ns and starts the first window, the light arrives at 760 ns, los falls at the end of the first window and rises at the end of the first window with no change.
+
+A null above 51 cannot take the two codes, so in this mode a null of 0 or above 51 sets cal_err, and the offset range narrows by 2 uA at its top. Set los_en before rst_n rises and hold it. If it rises after a calibration with the mode off, rx_cal starts counting at once and raises los after the first window with no change; a null of 52 or 53 then takes code 63, a smaller hysteresis. If it falls, los falls and the code returns to the null plus 10 at the next clock edge.
+
 ## Planted faults
 
-Each is a patch that the sign-off applies to a copy, and each is caught: a short Rf in the TIA by the transimpedance row, the Miller multiplication of the capacitance across the TIA dropped from the model by the model bandwidth row, a missing saturation of the code below the null in rx_cal by the sar bench, crossed slicer inputs in the core's layout by LVS (`signoff/rx_core.toml`), and in the DAC's layout script, switch slices that take their bit bus by their place in the bus order instead of by their bit, by LVS (`signoff/cal_dac.toml`). The patches are in `tests/faults/`.
+Each is a patch that the sign-off applies to a copy, and each is caught: a short Rf in the TIA by the transimpedance row, the Miller multiplication of the capacitance across the TIA dropped from the model by the model bandwidth row, a missing saturation of the code below the null in rx_cal by the sar bench, loss-of-signal mode loading the data threshold's code where it should add the two hysteresis codes, also by the sar bench, crossed slicer inputs in the core's layout by LVS (`signoff/rx_core.toml`), and in the DAC's layout script, switch slices that take their bit bus by their place in the bus order instead of by their bit, by LVS (`signoff/cal_dac.toml`). The patches are in `tests/faults/`.
 
 ## Pending
 
