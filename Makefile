@@ -10,7 +10,7 @@ CONFIGS := $(BLOCKS:%=signoff/%.toml) signoff/photon.toml
 GDS := $(BLOCKS:%=build/gds/%.gds)
 PHOTON := photon/stimulus.py photon/prbs.py photon/error_counter.py
 
-.PHONY: all deps rtl stimulus layout picture sim test blocks crossings cal-light datasheet flow sar-bench cases clean
+.PHONY: all deps rtl stimulus layout picture sim test blocks crossings cal-light los-samples datasheet flow sar-bench cases clean
 
 all: rtl stimulus layout
 
@@ -127,6 +127,10 @@ cal-light: all build/stim/cal_light.inc
 
 build/stim/cal_light.inc: benches/cal_light/light.py $(PHOTON)
 	PYTHONPATH=. $(PYTHON) benches/cal_light/light.py $@
+
+# loss-of-signal levels with 20 mismatch samples at one corner, outside CI
+los-samples: all
+	signoff sim $(CROSSINGS_CONFIG) threshold_los --corner $(CORNER) --out build/los_samples/$(CORNER)
 
 # calibration logic testbench, run by signoff in its own folder
 sar-bench:

@@ -491,11 +491,13 @@ The converter's levels and their margins to its tail's saturation and to the
 output inverter's thresholds, at every corner and crossing, are in
 :doc:`failures`, section "Slicer".
 
-The calibration logic passes its testbench (0 failures, 0 unknown outputs
-after reset in Icarus) as RTL and as the routed gate-level netlist. Through
-the OpenROAD flow on sg13g2_stdcell with a 5% derate at 100 MHz, its worst
-setup slack is 6.80 ns (slow Liberty corner), its worst hold slack 0.115 ns
-(fast), and the routed block has no DRC or antenna violation.
+The calibration logic, with its loss-of-signal mode, passes its testbench (0
+failures, 0 unknown outputs after reset in Icarus) as RTL and as the routed
+gate-level netlist. Through the OpenROAD flow on sg13g2_stdcell with a 5%
+derate at 100 MHz, its worst setup slack is 4.91 ns (slow Liberty corner),
+its worst hold slack 0.114 ns (fast), and the routed block (4777 um2 of cells
+in a 91.2 by 90.7 um core) has no DRC or antenna violation. These figures come
+from ``python3 flow/bench.py`` run alone on commit ca852c1.
 
 The crossings of process with the other corners' supply and temperature, and
 of the passives against the transistors, are in :doc:`crossings`. The
@@ -606,6 +608,98 @@ The plot shows the DAC code and the flags of the link bench at tt, on the
 extracted blocks, before the data starts at 760 ns. The search ends at a null of
 32, the code steps to 30 for the check below the null and then to 42 with
 half set, and cal_done rises at about 716 ns.
+
+Loss of signal
+--------------
+
+With los_en high, the receiver reports loss of signal on los and raises its
+threshold by two DAC codes while los is high. The mode, its window rule and a
+timing diagram are in the README, section "Loss of signal", and the pins in
+its section "Pins". With los_en low, los stays low and the receiver is the one
+that every other figure of this datasheet describes.
+
+The figures below come from ``signoff sim signoff/photon.toml los
+threshold_los --corner tt,ss_cold,ff_hot`` on commit ca852c1, on the extracted
+blocks, without mismatch samples. The deassert level is the threshold while
+los is high, and the assert level the data threshold after los has fallen,
+both the midpoints of an up and a down ramp. The times are from the los bench:
+13 uA PRBS7 at 1.25 Gb/s arrives 44 ns after calibration ends and stops after
+eight PRBS7 periods.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 14 10 10 10 12
+
+   * - Figure
+     - Limit
+     - tt
+     - ss_cold
+     - ff_hot
+     - Bench
+   * - Deassert level (uA)
+     - 11.0 to 13.0
+     - 12.03
+     - 11.69
+     - 12.05
+     - threshold_los
+   * - Assert level (uA)
+     -
+     - 10.04
+     - 9.69
+     - 10.06
+     - threshold_los
+   * - Hysteresis, electrical (dB)
+     -
+     - 1.57
+     - 1.63
+     - 1.57
+     - threshold_los
+   * - Hysteresis, optical (dB)
+     -
+     - 0.79
+     - 0.81
+     - 0.78
+     - threshold_los
+   * - Deassert time, 13 uA light to los falling (ns)
+     - at most 1500
+     - 596
+     - 596
+     - 596
+     - los
+   * - Assert time, loss of the light to los rising (ns)
+     - at most 1500
+     - 1063
+     - 1063
+     - 1063
+     - los
+   * - PRBS7 errors after los falls, 254 bits at 13 uA
+     - 0
+     - 0
+     - 0
+     - 0
+     - los
+   * - Eye width at the error counter, 13 uA (UI)
+     -
+     - 0.672
+     - 0.625
+     - 0.672
+     - los
+
+The hysteresis in dB is 20 log10 of the ratio of the two levels for the
+electrical figure and 10 log10 for the optical one, since the photocurrent is
+proportional to the optical power. Either time is at most two windows of 64
+clock cycles plus the synchroniser, about 1.3 us at 100 MHz, wherever the light
+starts or stops within a window. Light above the deassert level is received
+from the first window after it arrives, and light between the two levels
+leaves los as it is.
+
+.. image:: images/loss_of_signal.png
+
+The plot shows the los bench at tt on the extracted blocks: the calibration
+with the code ending at 44 (the null plus 12) and los high, the 13 uA light
+from 760 ns, los falling at 1356 ns with the code back at 42, and los rising
+again at 2636 ns, 1063 ns after the light's loss. dout follows the data
+throughout the light, since 13 uA lies above both levels.
 
 Curves
 ------

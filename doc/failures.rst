@@ -396,6 +396,36 @@ Sign-off run time (open)
    about a fifth of their edges, but it would leave the capture flop idle
    while data is received, which the chip does not do, so it was not done.
 
+   Loss-of-signal mode adds two benches at three corners each. A los run
+   simulates 3.09 us with the clock running throughout (about 310 cycles
+   against about 90 in a link run), and a threshold_los run 4.32 us with two
+   clock bursts (139 cycles). In the ``signoff sim`` run of the two benches at
+   three corners on commit ca852c1 (six runs on 8 cores), they took 28.0 CPU
+   minutes together, about 7 a los run and 2.3 a threshold_los run, which the
+   sign-off's full load will stretch. Three attempts at the cost of the
+   clock edges, made on a copy of the threshold_los deck at tt run to 2.8 us
+   by hand with the kit's .spiceinit:
+
+   * Profile (``perf record``, 67 s): the PSP model's evaluation takes 52% of
+     the CPU and the maths library under it 14%, ngspice itself 30%, and the
+     Icarus co-simulation (libvvp) 0.07%. The logic's own cost is nothing to
+     cut; the time is device evaluation at 3.2 iterations a time point.
+   * Time points: 8066 accepted and 2249 rejected. 90 to 100 accepted points
+     fall in each clock cycle of calibration, and 75 in each cycle of the
+     reset burst, where no code changes, so the clock edges through the
+     capture flop set the step even with the code held.
+   * A clock with no breakpoints, a behavioural source of the same period and
+     100 ps edges in place of the pulse sources (whose corners restart the
+     step at every edge): 8605 accepted and 3736 rejected time points, and
+     77 s against 68 s (both with other runs on the machine), with the same
+     calibration code. Not taken.
+
+   The los record is as short as its windows allow: calibration, one window
+   for los to fall, 254 checked bits, and 1.5 us after the light's loss so
+   that an assert up to the row's limit still shows. Ending the run once los
+   rises would save about 45 of its 310 cycles but would hide an assert
+   later than the first window with no change, so it was not done.
+
 Threshold bench run time on the extracted core
    A threshold sample took 176 s on the schematic, and the extracted core's
    125 fingers made the transient benches about 40% slower again. After the

@@ -198,35 +198,34 @@ module rx_cal_tb;
     end
   endtask
 
-  // Light at a level clearly above the raised threshold must drop los in time
-  task automatic check_los_falls(input real light, input string what);
+  // Wait for los to move, in time, and check the threshold that comes with it
+  task automatic check_los_moves(input logic level, input real lower_ua, input real upper_ua,
+                                 input string what);
     real waited;
-    light_ua = light;
-    light_on = 1'b1;
-    wait_los(1'b0, 2.0 * LosTimeNs, waited);
+    wait_los(level, 2.0 * LosTimeNs, waited);
     if (waited < 0.0) begin
-      fail({what, ": los never fell"});
+      fail({what, ": los did not move"});
     end else begin
-      if (waited > worst_deassert_ns) worst_deassert_ns = waited;
-      if (waited > LosTimeNs) fail({what, ": los fell too late"});
+      if (level && waited > worst_assert_ns) worst_assert_ns = waited;
+      if (!level && waited > worst_deassert_ns) worst_deassert_ns = waited;
+      if (waited > LosTimeNs) fail({what, ": los moved too late"});
       #(5 * ClockPeriod);
-      if (threshold_now() < 9.5 || threshold_now() > 10.5) fail({what, ": data threshold not restored"});
+      if (threshold_now() < lower_ua || threshold_now() > upper_ua) fail({what, ": threshold out of range"});
     end
   endtask
 
-  // Loss of the light must raise los in time and raise the threshold by the hysteresis
-  task automatic check_los_rises(input string what);
-    real waited;
-    light_on = 1'b0;
-    wait_los(1'b1, 2.0 * LosTimeNs, waited);
-    if (waited < 0.0) begin
-      fail({what, ": los never rose"});
-    end else begin
-      if (waited > worst_assert_ns) worst_assert_ns = waited;
-      if (waited > LosTimeNs) fail({what, ": los rose too late"});
-      #(5 * ClockPeriod);
-      if (threshold_now() < 11.5 || threshold_now() > 12.5) fail({what, ": raised threshold outside 11.5 to 12.5 uA"});
-    end
+  // Light clearly above the raised threshold drops los and restores the data threshold
+  task automatic check_los_falls(input real light, input string what);
+    light_ua = light;
+    light_on = 1'b1;
+    check_los_moves(1'b0, 9.5, 10.5, what);
+  endtask
+
+  // Light that stops or falls below the data threshold raises los and the threshold by the hysteresis
+  task automatic check_los_rises(input real light, input string what);
+    light_ua = light;
+    light_on = (light > 0.0);
+    check_los_moves(1'b1, 11.5, 12.5, what);
   endtask
 
   // One loss-of-signal sequence after a dark calibration at an offset
@@ -251,16 +250,15 @@ module rx_cal_tb;
     check_los_holds(1'b0, 11.0, "los rose at 11 uA, inside the hysteresis");
 
     // Light that stops and returns
-    check_los_rises("loss of 11 uA light");
+    check_los_rises(0.0, "loss of 11 uA light");
     check_los_falls(13.0, "13 uA light returning");
-    check_los_rises("loss of 13 uA light");
+    check_los_rises(0.0, "loss of 13 uA light");
 
     // Twice the rate, and light below the hysteresis after light
     bit_ns = BitPeriod / 2;
     check_los_falls(13.0, "13 uA light at 2.5 Gb/s");
     check_los_holds(1'b0, 20.0, "los rose at 20 uA, 2.5 Gb/s");
-    light_ua = 9.0;
-    check_los_rises("fall to 9 uA light at 2.5 Gb/s");
+    check_los_rises(9.0, "fall to 9 uA light at 2.5 Gb/s");
     bit_ns = BitPeriod;
     light_on = 1'b0;
     if (!cal_done || cal_err) fail("calibration flags moved in loss-of-signal mode");

@@ -72,7 +72,7 @@ Build everything from source and run all that CI runs (the Python tests, then `s
 
     make test
 
-`.ci/run` installs what it needs and runs `make test`. Other targets: `make layout` (GDS, extraction, merged netlist and the wiring capacitance), `make picture`, `make datasheet` (the datasheet's curves from the last `make test`), `make flow` (the OpenROAD flow alone), `make blocks CORNER=ss_cold` (block testbenches), `make crossings` (the crossing corners, outside CI) and `make cal-light` (one calibration under light, outside CI).
+`.ci/run` installs what it needs and runs `make test`. Other targets: `make layout` (GDS, extraction, merged netlist and the wiring capacitance), `make picture`, `make datasheet` (the datasheet's curves from the last `make test`), `make flow` (the OpenROAD flow alone), `make blocks CORNER=ss_cold` (block testbenches), `make crossings` (the crossing corners, outside CI), `make cal-light` (one calibration under light, outside CI) and `make los-samples CORNER=ss_cold` (the loss-of-signal levels with 20 mismatch samples at one corner, outside CI).
 
 ## Results
 
@@ -99,11 +99,28 @@ Every figure in the first two tables was printed by `signoff run signoff/photon.
 | PRBS15 vertical eye opening about the threshold, 1.5 uA threshold error applied (stretch) | at least 60% | 72.1% (0 errors at the model's output) | ff_hot | model | model |
 | Calibration logic testbench failures | 0 | 0 | | sar | RTL in Icarus |
 | Outputs unknown after reset in Icarus | 0 | 0 | | sar | RTL in Icarus |
-| Worst setup slack, slow and fast Liberty, 5% derate | at least 0 ns | 6.80 ns | slow | flow | routed rx_cal |
-| Worst hold slack, slow and fast Liberty, 5% derate | at least 0 ns | 0.115 ns | fast | flow | routed rx_cal |
+| Worst setup slack, slow and fast Liberty, 5% derate | at least 0 ns | 4.91 ns | slow | flow | routed rx_cal |
+| Worst hold slack, slow and fast Liberty, 5% derate | at least 0 ns | 0.114 ns | fast | flow | routed rx_cal |
 | Routing DRC and antenna violations | 0 | 0 | | flow | routed rx_cal |
 
-The offset before calibration is the photocurrent that balances tia_out and rep_out at code 32 with half low, found by simulation in each mismatch sample; the bench fails where the search saturated. The model takes its parameters from block simulations (the inverter's gain and capacitances at the operating point, Rf and Mf, the extracted wiring and the amplifier's stages), not from the compared curve; its bandwidth is compared with the extracted receiver's ac bench. The flow bench also runs the sar testbench on the routed gate-level netlist, with 0 failures and 0 unknown outputs.
+The three flow rows come from `python3 flow/bench.py` run alone on commit ca852c1, with the loss-of-signal logic, and the two sar rows from the same logic in `vvp`; in the CI run of commit e69cf7f, before the mode, the flow gave 6.80 ns and 0.115 ns. The offset before calibration is the photocurrent that balances tia_out and rep_out at code 32 with half low, found by simulation in each mismatch sample; the bench fails where the search saturated. The model takes its parameters from block simulations (the inverter's gain and capacitances at the operating point, Rf and Mf, the extracted wiring and the amplifier's stages), not from the compared curve; its bandwidth is compared with the extracted receiver's ac bench. The flow bench also runs the sar testbench on the routed gate-level netlist, with 0 failures and 0 unknown outputs.
+
+### The project's own rows: loss of signal
+
+These rows are the project's own, in `signoff/photon.toml`. Their figures come from `signoff sim signoff/photon.toml los threshold_los --corner tt,ss_cold,ff_hot` on commit ca852c1, on the extracted blocks, with no mismatch samples. The los bench calibrates with los_en high, sends 13 uA PRBS7 at 1.25 Gb/s from 760 ns (eight periods, to 1572.8 ns) and then no light, and it runs on for 1.5 us after the light's loss, so that a late assert would still show. The error counter checks every bit from the first PRBS7 period that starts after los falls to the light's end (254 bits). threshold_los runs the threshold bench's ramps with los_en high, drops los by clocking a window of square light, and ramps again.
+
+| Row | Limit | tt | ss_cold | ff_hot | Bench |
+|---|---|---|---|---|---|
+| Calibration clean and los high when the light starts | 1 | 1 | 1 | 1 | los |
+| Deassert time, 13 uA light to los falling | at most 1500 ns | 596 ns | 596 ns | 596 ns | los |
+| Assert time, loss of the light to los rising | at most 1500 ns | 1063 ns | 1063 ns | 1063 ns | los |
+| PRBS7 errors after los falls, 13 uA | 0 | 0 (eye 0.67 UI) | 0 (eye 0.63 UI) | 0 (eye 0.67 UI) | los |
+| Deassert level, the threshold while los is high | 11.0 to 13.0 uA | 12.03 uA | 11.69 uA | 12.05 uA | threshold_los |
+| Assert level, the data threshold after los falls (reported) | none | 10.04 uA | 9.69 uA | 10.06 uA | threshold_los |
+| Hysteresis, electrical (reported) | none | 1.57 dB | 1.63 dB | 1.57 dB | threshold_los |
+| Hysteresis, optical (reported) | none | 0.79 dB | 0.81 dB | 0.78 dB | threshold_los |
+
+Both times are set by the windows: calibration ends at the same clock edge at every corner, and the light arrives 44 ns later, so los falls at the end of the first window and rises at the end of the first window with no change. With the light arriving at the worst point of a window, each time is at most two windows plus the synchroniser, about 1.3 us, and the sar bench runs such cases on the logic (at most 590 ns to deassert and 1230 ns to assert over its 13 loss-of-signal cases). The levels are those of the nominal calibration at each corner; the threshold bench's mismatch samples (worst error 1.08 uA) put the deassert level between 10.9 and 13.1 uA at the worst, which the row's 11.0 to 13.0 uA does not cover at its two ends, and no sampled run of threshold_los was made. The deassert level is the receiver's sensitivity in this mode until los first falls: light below it is squelched.
 
 ### The project's own rows: limiting amplifier and input loads
 
@@ -218,13 +235,15 @@ Each is a patch that the sign-off applies to a copy, and each is caught: a short
 - `photon:spec:amplifier_bandwidth`: 1.08 GHz at ss_cold on the extracted core against 1.5 GHz (1.57 GHz on the schematic); 2.4 to 4.2 fF of wiring per amplifier node moves every pole down.
 - `photon:spec:amplifier_offset`: the amplifier's offset referred to the photocurrent is 6.88 uA at 3 sigma over 20 samples at tt against 3 uA. The calibration nulls it, and the threshold error after calibration stays within its limit.
 - `photon:spec:dac_output_load`: the drawn DAC carries 22.9 fF on rep_in at ff_hot against 15 fF (20.5 to 21.6 fF at the other corners). Its 0.13 um output cascodes pass about a tenth of the capacitance behind them to out, the source buses of bits 4 and 5 among it. The dummy is sized for the load as it is, so rep_in's total matches pd's at tt.
-- `signoff_cpu_minutes`: the sign-off runs took 203.3 to 218.5 CPU minutes in the last three CI runs against the 200 allowed (178.5 in the run of commit e69cf7f, on the same decks; see Timings).
+- `signoff_cpu_minutes`: the sign-off runs took 203.3 to 218.5 CPU minutes in the last three CI runs against the 200 allowed (178.5 in the run of commit e69cf7f, on the same decks), and loss-of-signal mode adds about 28 CPU minutes (see Timings).
 
 Every row of the specification is met. `doc/failures.rst` also keeps open findings under which every row is still met: the DAC's step settles in up to 10.4 ns with its cascodes (within 0.021 uA of its final value 40 ns after the code changes), and at some crossing corners the DAC's units keep less than 50 mV of margin and its cascodes sit at the triode edge.
 
 ## Timings
 
 The CI run named above (`.ci/run` on a clean clone with 8 cores and an empty HOME, commit e69cf7f) took 32 minutes of wall time, and its five sign-off runs 178.5 CPU minutes, the figure that `make test` prints; the spec check of `signoff/photon.toml` took 1326 s of wall time and 175 of those CPU minutes. The same decks took 203.3 CPU minutes in the CI run of commit 1234735 (documents only), 205.4 in that of commit b85d9cf (shorted dummies dropped from the extracted netlists, since taken back) and 218.5 in that of commit 3265c18 (documents only, every figure the same as in the run of e69cf7f), each 33 to 35 minutes of wall time. The machine's figure for the same decks rose from run to run by up to 22%, and it is over the 200 allowed: missed, and listed in `signoff/pending`. The run of commit af17588, before the blocks were drawn, had taken 254.4 CPU minutes on the same machine. The cut comes from drawing the blocks: the extraction of each drawn block lists every unit source as a transistor of its own, and `layout/merge_fingers.py` joins the units that share all four nets (every unit of a DAC bit, every unit of a bias branch) into one device of the summed width, so the DAC simulates 59 transistors in place of the 115 of its schematic and the bias 19 in place of 60. The kit scales a transistor's mismatch with its whole area, so a merged bit keeps the spread of its units' sum. About 62% of the time is the threshold bench and 28% the link benches, most of it in the calibration's clock edges. A 2-core machine of this kind is estimated, not run, at about 125 to 135 CPU minutes and 65 to 70 minutes of wall time, from the ratio of one threshold sample's run time alone and under the full load of the sign-off in the earlier runs.
+
+Loss-of-signal mode adds the los and threshold_los benches at three corners. In `signoff sim signoff/photon.toml los threshold_los --corner tt,ss_cold,ff_hot` on commit ca852c1 (six runs on 8 cores) they took 28.0 CPU minutes, about 7 a los run and 2.3 a threshold_los run. A los run simulates about 310 clock cycles, since its record holds the calibration, a whole window for los to fall, 254 checked bits and 1.5 us after the light's loss. A profile of a threshold_los run puts 66% of the CPU in the PSP model's evaluation and 0.07% in the Icarus co-simulation, so the cost is the clock edges through the transistors, not the logic (`doc/failures.rst`, section "Testbenches").
 
 ## Documents
 
