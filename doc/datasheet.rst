@@ -693,6 +693,32 @@ starts or stops within a window. Light above the deassert level is received
 from the first window after it arrives, and light between the two levels
 leaves los as it is.
 
+With mismatch, the deassert level is wider than the nominal figures show.
+``make los-samples`` ran threshold_los with 20 mismatch samples at each corner,
+outside CI, on the benches of commit ca852c1:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - Figure, 20 samples
+     - tt
+     - ss_cold
+     - ff_hot
+   * - Deassert level (uA)
+     - 11.05 to 12.99
+     - 11.04 to 13.30
+     - 11.12 to 12.95
+   * - Assert level (uA)
+     - 9.09 to 10.91
+     - 9.17 to 11.09
+     - 9.21 to 10.86
+
+One sample of the 60 (ss_cold, sample 17) deasserts above 13.0 uA, at
+13.30 uA, so 13 uA light is not certain to drop los on every die. Its data
+threshold sits at the threshold bench's worst calibrated error, 1.08 uA high,
+and its two codes add 2.22 uA.
+
 .. image:: images/loss_of_signal.png
 
 The plot shows the los bench at tt on the extracted blocks: the calibration

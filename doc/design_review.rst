@@ -374,10 +374,11 @@ Review of the second phase
      - moderate
      - Every level is stated from the 10.0 uA centre, and the row is centred
        on the nominal deassert level: 11.0 to 13.0 uA about 12.0 uA.
-     - threshold_los at every corner (row los_deassert_level, with the assert
-       level and the hysteresis in dB reported), and the sar bench's
-       loss-of-signal cases, which hold the raised threshold to 11.5 to
-       12.5 uA above the dark level.
+     - threshold_los at every corner (row los_deassert_level, 12.03, 11.69
+       and 12.05 uA at tt, ss_cold and ff_hot, with the assert level and the
+       hysteresis in dB reported), and the sar bench's loss-of-signal cases,
+       which hold the raised threshold to 11.5 to 12.5 uA above the dark
+       level.
    * - R16
      - With three hysteresis steps and los_en high, a 12 uA signal never
        crosses the raised threshold (12.5 to 13.5 uA), so los never falls and
@@ -391,7 +392,10 @@ Review of the second phase
      - los at every corner with 13 uA light (rows los_calibrated,
        los_deassert_time, los_assert_time and los_errors), threshold_los (row
        los_deassert_level), and the sar bench's cases at the top of the range
-       (nulls of 51 and 52 with the mode on, 52 with it off).
+       (nulls of 51 and 52 with the mode on, 52 with it off). ``make
+       los-samples`` outside CI, 20 mismatch samples at each corner, found
+       one of 60 deassert levels above 13 uA (13.30 uA at ss_cold), open in
+       :doc:`failures`, section "Loss of signal".
 
 Transistor-level calibration under light
 ----------------------------------------

@@ -540,6 +540,28 @@ PRBS phase of the sar bench
    but the light-stop residual changed from 1.63 to 1.07 uA. The variable now
    starts at the bit period, and the bench gives 1.63 uA again.
 
+Loss of signal
+--------------
+
+Deassert level with mismatch (open)
+   The raised threshold is the data threshold plus two DAC codes, so its
+   spread is the data threshold's calibrated error plus twice the spread of
+   one code's step at the replica. The plan took the worst calibrated error
+   as 0.84 uA, which left the deassert level below 13 uA. The threshold
+   bench's worst is now 1.08 uA (ss_cold, sample 17, every block extracted).
+   ``make los-samples`` ran threshold_los with 20 mismatch samples at each
+   corner on commit ca852c1's benches. The deassert level spans 11.05 to
+   12.99 uA at tt, 11.04 to 13.30 uA at ss_cold and 11.12 to 12.95 uA at
+   ff_hot, and the step of two codes 1.74 to 2.22 uA at ss_cold. Sample 17
+   at ss_cold has a data threshold of 11.09 uA and a deassert level of
+   13.30 uA, above the 13.0 uA of the row, which CI holds at the nominal
+   calibration of each corner (11.69 to 12.05 uA). In that sample 13 uA
+   light does not drop los, so the receiver would stay squelched at the
+   level the los bench receives. A finer last step of the search, which
+   narrows the calibrated error, is the planned fix; a third hysteresis code
+   would raise the deassert level further, and one code would leave
+   0.8 dB electrical, so the mode keeps two.
+
 First-cut report
 ----------------
 

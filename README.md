@@ -120,7 +120,7 @@ These rows are the project's own, in `signoff/photon.toml`. Their figures come f
 | Hysteresis, electrical (reported) | none | 1.57 dB | 1.63 dB | 1.57 dB | threshold_los |
 | Hysteresis, optical (reported) | none | 0.79 dB | 0.81 dB | 0.78 dB | threshold_los |
 
-Both times are set by the windows: calibration ends at the same clock edge at every corner, and the light arrives 44 ns later, so los falls at the end of the first window and rises at the end of the first window with no change. With the light arriving at the worst point of a window, each time is at most two windows plus the synchroniser, about 1.3 us, and the sar bench runs such cases on the logic (at most 590 ns to deassert and 1230 ns to assert over its 13 loss-of-signal cases). The levels are those of the nominal calibration at each corner; the threshold bench's mismatch samples (worst error 1.08 uA) put the deassert level between 10.9 and 13.1 uA at the worst, which the row's 11.0 to 13.0 uA does not cover at its two ends, and no sampled run of threshold_los was made. The deassert level is the receiver's sensitivity in this mode until los first falls: light below it is squelched.
+Both times are set by the windows: calibration ends at the same clock edge at every corner, and the light arrives 44 ns later, so los falls at the end of the first window and rises at the end of the first window with no change. With the light arriving at the worst point of a window, each time is at most two windows plus the synchroniser, about 1.3 us, and the sar bench runs such cases on the logic (at most 590 ns to deassert and 1230 ns to assert over its 13 loss-of-signal cases). The levels in the table are those of the nominal calibration at each corner, and the row holds them. With mismatch, `make los-samples` (20 samples at one corner, outside CI, on commit ca852c1's benches) gave deassert levels of 11.05 to 12.99 uA at tt, 11.04 to 13.30 uA at ss_cold and 11.12 to 12.95 uA at ff_hot: one sample of the 60 (ss_cold, sample 17) lies above 13.0 uA. Its data threshold is 11.09 uA, the threshold bench's worst calibrated error of 1.08 uA, and its two codes add 2.22 uA, so a 13 uA signal would not drop los in that sample. The deassert level is the receiver's sensitivity in this mode until los first falls, since light below it is squelched. `doc/failures.rst`, section "Loss of signal", gives the cause and the planned fix.
 
 ### The project's own rows: limiting amplifier and input loads
 
@@ -210,16 +210,15 @@ With los_en high, the calibration runs as above. When it ends clean, rx_cal rais
 Sampling 1.25 Gb/s PRBS7 at 100 MHz steps 12.5 bits a sample (25 bits at 2.5 Gb/s), so a window of received data holds about 32 changes, and one in the dark none. Both times are at most two windows plus the synchroniser, about 1.3 us. While los is high and the light stays below the raised threshold, dout stays low, since the raised threshold squelches it. Light between the two levels leaves los as it is.
 
 ```
-time (ns)  716         760                        1356        1573                   2636
-clk windows |<- window 0 ------------------------->|<- window 1 --------->|<- window 2 ->|
-light       ____________/^^^^^^^^^ 13 uA PRBS7 ^^^^^^^^^^^^^^^^^^^\___________________________
-cal_done    _/^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
-los         _/^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^\__________________________________/^^^^^^^
-code        search | null + 12                     | null + 10                          | null + 12
-dout        ____________ data above 12 uA __________ data above 10 uA ____________________________
+                     716   760                        1356        1573          1996              2636    ns
+windows               |-------- window 0 ---------------|-- window 1 -------------|--- window 2 ----|
+light     __________________/^^^^^ 13 uA PRBS7 ^^^^^^^^^^^^^^^^^^^^^\_____________________________________
+cal_done  ____________/^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
+los       ____________/^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^\___________________________________________/^^^^^
+code      search      | null + 12                       | null + 10                                 | null + 12
 ```
 
-The times in the diagram are those of the los bench at tt (below): calibration ends at about 716 ns and starts the first window, the light arrives at 760 ns, los falls at the end of the first window and rises at the end of the first window with no change.
+The times in the diagram are those of the los bench at tt (below). Calibration ends at about 716 ns and starts the first window, and the light arrives at 760 ns. los falls at the end of that window, at 1356 ns, and the code returns to the data threshold. The light stops at 1573 ns, inside window 1, which still holds changes, so los rises at the end of window 2, the first with none.
 
 A null above 51 cannot take the two codes, so in this mode a null of 0 or above 51 sets cal_err, and the offset range narrows by 2 uA at its top. Set los_en before rst_n rises and hold it. If it rises after a calibration with the mode off, rx_cal starts counting at once and raises los after the first window with no change; a null of 52 or 53 then takes code 63, a smaller hysteresis. If it falls, los falls and the code returns to the null plus 10 at the next clock edge.
 
