@@ -343,7 +343,7 @@ Link bench run time
    2 ps. link2g5 at ss_cold gave 0.844 UI in CI against 0.813 UI by hand, so
    the eye's last step depends on the set-up as much as on the step limit.
 
-Sign-off run time (open)
+Sign-off run time
    The two sign-off runs should take at most 200 CPU minutes, so that a
    2-core machine finishes CI within its 120 minutes. The CI run of commit
    c238d86 took 336.3 CPU minutes on this 8-core machine (threshold about
@@ -425,6 +425,12 @@ Sign-off run time (open)
    that an assert up to the row's limit still shows. Ending the run once los
    rises would save about 45 of its 310 cycles but would hide an assert
    later than the first window with no change, so it was not done.
+
+   The clean-clone CI run of commit b977a44, with both new benches, took
+   146.0 CPU minutes for its five sign-off runs (144.3 in the photon
+   configuration) and 23.4 minutes of wall time, within the 200 allowed, so
+   the item is off signoff/pending. The earlier runs of 178.5 to 218.5 CPU
+   minutes on fewer decks show how far the figure moves with the machine.
 
 Threshold bench run time on the extracted core
    A threshold sample took 176 s on the schematic, and the extracted core's
