@@ -76,8 +76,8 @@ meas tran raised_up when decision=0 rise=1 td=$&raised_start
 meas tran raised_down when decision=0 fall=1 td=$&raised_top
 meas tran data_up when decision=0 rise=1 td=$&data_start
 meas tran data_down when decision=0 fall=1 td=$&data_top
-let deassert_ua = 10*(raised_up - raised_start + raised_start + 2*ramp_time - raised_down)/ramp_time
-let assert_ua = 10*(data_up - data_start + data_start + 2*ramp_time - data_down)/ramp_time
+let deassert_ua = 10*(2*ramp_time + raised_up - raised_down)/ramp_time
+let assert_ua = 10*(2*ramp_time + data_up - data_down)/ramp_time
 
 let clean = (cal_done gt 0.5) * (cal_err lt 0.5) * (cal_half gt 0.5)
 let modes = (raised_los gt 0.5) * (data_los lt 0.5) * (data_los gt -0.5)
