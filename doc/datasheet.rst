@@ -283,7 +283,7 @@ specification's limits), with the limiting amplifier and the input loads:
      - ff_hot
      - Netlist
      - Bench
-   * - PRBS7 errors, 1.25 Gb/s, 12 uA p-p (sensitivity)
+   * - PRBS7 errors, 1.25 Gb/s, 12 uA p-p (noise-free margin check)
      - 0
      - 0
      - 0
@@ -436,8 +436,11 @@ simulation: the threshold (10 uA), plus the corner's worst calibrated
 threshold error, plus 7.03 times the input-referred noise. It takes settled
 levels, so it leaves out the eye closure from intersymbol interference, and
 the noise is referred at the first pair's outputs, so it leaves out the three
-amplifier stages after it. The link12 bench, which has no noise, is
-error-free at 12 uA at every corner.
+amplifier stages after it. This estimate, 12.4 to 12.7 uA p-p, is the
+sensitivity of fixed mode. The link12 bench has no noise, so it is a margin
+check rather than a measurement of sensitivity: it shows the settled eye still
+open at 12 uA at every corner. Servo mode, which has its own estimate, is not
+built yet.
 
 The slicer's currents and its decision delay come from the block bench
 decision_delay on the schematic, with an ideal 10 uA reference on ntail, the
@@ -513,7 +516,9 @@ signoff/cal_dac.toml`` in the same CI run (the drawn DAC on the bias
 schematic, an ideal 10 uA reference, out held at 0.6 V). The schematic
 figures come from ``signoff sim benches/blocks/blocks.toml dac_dc dac_step
 dac_startup dac_noise --corner tt,ss_cold,ff_hot`` on commit 17f55d6, with
-the bench's reference of 10.07 uA and out at 0.6 V. A margin is the drain
+the bench's reference of 10.07 uA and out at 0.6 V, except dac_step, whose
+load is the replica stage with its dummy and wire estimate and whose figures
+come from the same command on the servo-mode work's first commit. A margin is the drain
 voltage above the model's saturation voltage.
 
 .. list-table::
@@ -569,11 +574,18 @@ voltage above the model's saturation voltage.
      - 13
      - schematic
      - dac_dc
-   * - Step settling to 0.1 uA (ns)
+   * - Step settling to 0.1 uA, replica stage as load (ns)
      -
-     - 8.3
-     - 6.4
-     - 10.4
+     - 8.7
+     - 6.5
+     - 10.8
+     - schematic
+     - dac_step
+   * - Step error 20 ns after the code changes (uA)
+     -
+     - 0.015
+     - 0.012
+     - 0.012
      - schematic
      - dac_step
    * - pb within 1 mV after the supply ramp (ns)

@@ -234,12 +234,13 @@ Output capacitance (open)
 Output cascode settling (open, within the sequence)
    With the cascodes, a bit's cascode node floats while the bit is steered
    to the dump side, so it must charge again when the bit turns on. The
-   DAC's step settles to 0.1 uA in 6.4 to 10.4 ns (dac_step, 8.3 ns at tt)
-   in place of 0.6 to 1.0 ns, and its glitch charge is 16 to 24 fC in place
-   of 5 to 6 fC. 40 ns after the code changes, the four clock cycles that
-   the search spends on a bit, the current is within 0.021 uA of its final
-   value at every corner (0.001 uA before), against steps of 1 uA, so the
-   search still decides on a settled current.
+   DAC's step settles to 0.1 uA in 6.5 to 10.8 ns (dac_step with the
+   replica stage as its load, 8.7 ns at tt) in place of 0.6 to 1.0 ns, and
+   its glitch charge is 16 to 24 fC in place of 5 to 6 fC. rx_cal decides a
+   bit about 20 ns after the code changes, and there the current is within
+   0.015 uA of its final value at every corner, against steps of 1 uA, so
+   the search still decides on a settled current. An earlier version of the
+   bench read the error at 40 ns into an ideal 0.6 V source.
 
 Unit gain at ss_cold
    The unit current was 3.4% low at ss_cold (dac_dc gain error -3.40%, against

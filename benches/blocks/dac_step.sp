@@ -2,6 +2,8 @@
 
 .include cells/bias.spice
 .include cells/cal_dac.spice
+.include cells/tia.spice
+.include cells/gate_bias.spice
 
 * Supplies
 Vdda vdda 0 {vdd}
@@ -29,8 +31,20 @@ Rc4 c4s c4 2k
 Rc5 c5s c5 2k
 Rh hs h 2k
 
-* Replica input held at the dark level
-Vout out 0 dc 0.6
+* Replica stage, its photodiode dummy and the wire estimate as the DAC's load
+* The current is sensed between the DAC and rep_in, so it includes what the
+* replica's input and the dummy take while rep_in moves.
+Vout out rep_in dc 0
+Xreplica rep_in rep_out vg vdda 0 tia
+Xdummy rep_in vdda cap_cmim w=5.64e-6 l=5.64e-6
+Cwire rep_in 0 10f
+
+* Gate code 4
+Vcode0 code0 0 0
+Vcode1 code1 0 0
+Vcode2 code2 0 {vdd}
+Vcode3 code3 0 0
+Xgate code0 code1 code2 code3 vg vdda 0 gate_bias
 
 Xbias ibias nb pb pc ntail vdda 0 bias
 Xdac out c0 c1 c2 c3 c4 c5 h pb pc nb vdda 0 cal_dac
@@ -38,7 +52,7 @@ Xdac out c0 c1 c2 c3 c4 c5 h pb pc nb vdda 0 cal_dac
 .control
 set num_threads=1
 option method=gear reltol=1e-4
-save i(vout) pb nb
+save i(vout) pb nb rep_out
 
 * Settle the bias before the first step
 echo "running code steps"
@@ -50,10 +64,10 @@ meas tran final_up find iua at=190n
 meas tran final_down find iua at=290n
 meas tran final_add find iua at=390n
 
-* Error 40 ns after each edge
-meas tran at_up find iua at=140n
-meas tran at_down find iua at=240n
-meas tran at_add find iua at=340n
+* Error at the logic's decision, 20 ns after each edge
+meas tran at_up find iua at=120n
+meas tran at_down find iua at=220n
+meas tran at_add find iua at=320n
 let settle_error_ua = max(max(abs(at_up - final_up), abs(at_down - final_down)), abs(at_add - final_add))
 
 * Glitch as the largest excursion beyond the final value

@@ -128,7 +128,7 @@ These rows are the project's own, in `signoff/photon.toml`, and not among the sp
 
 | Row | Limit | Figure | Worst at | Bench | Netlist |
 |---|---|---|---|---|---|
-| PRBS7 errors at 1.25 Gb/s, 12 uA p-p (sensitivity) | 0 | 0 (eye 0.52 UI or more) | every corner | link12 | extracted blocks |
+| PRBS7 errors at 1.25 Gb/s, 12 uA p-p (the specification's sensitivity row, a noise-free margin check) | 0 | 0 (eye 0.52 UI or more) | every corner | link12 | extracted blocks |
 | PRBS7 errors at 1.25 Gb/s, 1 mA p-p (overload) | 0 | 0 (eye 0.39 UI or more) | every corner | link1m | extracted blocks |
 | PRBS7 errors at 2.5 Gb/s, 20 uA p-p (rate), gate code 4 | 0 | 0 (eye 0.84 UI or more) | every corner | link2g5 | extracted blocks |
 | Gain from the slicer input to the converter's input, first pair included | at least 20 dB | 19.3 dB, **missed** (21.4 dB at tt and ss_cold) | ff_hot | post_amp | extracted blocks |
@@ -141,7 +141,7 @@ These rows are the project's own, in `signoff/photon.toml`, and not among the sp
 | Replica input load against the photodiode side at tt | -5 to +5% | -0.07% | tt | input_load | extracted blocks |
 | DAC load on rep_in at the receiver's operating point | at most 15 fF | 22.9 fF, **missed** (20.5 to 21.6 fF at ss_cold and tt) | ff_hot | input_load | extracted blocks |
 
-No rate mode is needed: gate code 4, the code of the specification's rate, serves 2.5 Gb/s at every corner with the same calibration. The sensitivity at a bit error ratio of 1e-12 is estimated, not simulated, as the threshold (10 uA) plus its worst calibrated error plus 7.03 times the input-referred noise: 10 + 0.91 + 7.03 x 0.210 = 12.4 uA p-p at tt, 10 + 1.08 + 7.03 x 0.228 = 12.7 uA at ss_cold and 10 + 0.86 + 7.03 x 0.225 = 12.4 uA at ff_hot (threshold and noise benches of the same run). The estimate takes settled levels, so it leaves out the eye closure from intersymbol interference, and the noise figure is referred at the first pair's outputs, so it leaves out the three amplifier stages after it. The link12 bench, which has no noise, is error-free at 12 uA at every corner.
+No rate mode is needed: gate code 4, the code of the specification's rate, serves 2.5 Gb/s at every corner with the same calibration. The sensitivity at a bit error ratio of 1e-12 is estimated, not simulated, as the threshold (10 uA) plus its worst calibrated error plus 7.03 times the input-referred noise: 10 + 0.91 + 7.03 x 0.210 = 12.4 uA p-p at tt, 10 + 1.08 + 7.03 x 0.228 = 12.7 uA at ss_cold and 10 + 0.86 + 7.03 x 0.225 = 12.4 uA at ff_hot (threshold and noise benches of the same run). The estimate takes settled levels, so it leaves out the eye closure from intersymbol interference, and the noise figure is referred at the first pair's outputs, so it leaves out the three amplifier stages after it. This estimate, 12.4 to 12.7 uA p-p, is the receiver's sensitivity in fixed mode. The link12 bench has no noise, so it is a margin check and not a sensitivity measurement: it shows that the settled eye is still open at 12 uA at every corner (no errors, 0.52 UI or more).
 
 Power while receiving at tt, both supplies, on the extracted blocks: 1.39 mW at 20 uA and 1.25 Gb/s (link20, the specification's row; at most 1.5 mW budgeted for the receiver), 1.46 mW at 2.5 Gb/s (link2g5, 0.58 pJ/bit), and 1.87 mW at 1 mA (link1m), where the rise is mostly the photocurrent itself, which the bench draws from vdda (0.5 mA on average). The slicer's share at tt comes from the block bench decision_delay on the schematic, with an ideal 10 uA reference on ntail (`signoff sim benches/blocks/blocks.toml decision_delay --corner tt,ss_cold,ff_hot`, with the bench as committed after 7fb7cba): 39.8 uA in the first pair, 292.9 uA in the three amplifier stages (at most 0.3 mA budgeted) and 187.8 uA in the converter and output inverter, averaged over PRBS7 data (at most 0.2 mA budgeted). The same run gives the delay from the amplifier's output to the slicer's output: at most 191 ps for a rising and 187 ps for a falling output at ss_cold (at most 200 ps), 164 and 182 ps at tt, 143 and 198 ps at ff_hot. The converter's levels and their margins at every corner and crossing are in `doc/failures.rst`, section "Slicer".
 
@@ -235,7 +235,7 @@ Each is a patch that the sign-off applies to a copy, and each is caught: a short
 - `photon:spec:amplifier_offset`: the amplifier's offset referred to the photocurrent is 6.88 uA at 3 sigma over 20 samples at tt against 3 uA. The calibration nulls it, and the threshold error after calibration stays within its limit.
 - `photon:spec:dac_output_load`: the drawn DAC carries 22.9 fF on rep_in at ff_hot against 15 fF (20.5 to 21.6 fF at the other corners). Its 0.13 um output cascodes pass about a tenth of the capacitance behind them to out, the source buses of bits 4 and 5 among it. The dummy is sized for the load as it is, so rep_in's total matches pd's at tt.
 
-Every row of the specification is met. `doc/failures.rst` also keeps open findings under which every row is still met: the DAC's step settles in up to 10.4 ns with its cascodes (within 0.021 uA of its final value 40 ns after the code changes), and at some crossing corners the DAC's units keep less than 50 mV of margin and its cascodes sit at the triode edge.
+Every row of the specification is met. `doc/failures.rst` also keeps open findings under which every row is still met: the DAC's step settles in up to 10.8 ns with its cascodes (within 0.015 uA of its final value 20 ns after the code changes, when rx_cal decides, with the replica stage as its load), and at some crossing corners the DAC's units keep less than 50 mV of margin and its cascodes sit at the triode edge.
 
 ## Timings
 
