@@ -8,11 +8,12 @@
 
 * no loss-of-signal mode
 .param los_en = 0
+.param servo_en = 0
 
 .control
 set num_threads=1
 save v(dout) v(cal_done) v(cal_err) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(half)
-+ v(vdda_pin) v(vddd_pin) i(vvdda) i(vvddd) v(pd) v(xrx.xcore.tia_out) v(xrx.xcore.rep_out)
++ v(vdda_pin) v(vddd_pin) v(vdda) i(vvdda) i(vvddd) v(pd) v(xrx.xcore.tia_out) v(xrx.xcore.rep_out)
 let stop_time = t_data_end + 12n
 * The step limit acts only in quiet stretches: the corners of the clock and of the
 * photocurrent record set a time point at every edge, and the truncation-error control
@@ -41,6 +42,10 @@ let power_mw = 1000*power_w
 * input and output swing, and recovery after the longest run of ones
 let stage_difference = v(xrx.xcore.tia_out) - v(xrx.xcore.rep_out)
 meas tran pd_min_v min v(pd) from=$&t_data_start to=$&t_data_end
+
+* photodiode reverse bias, smallest while pd is highest in a run of ones
+let pd_bias = v(vdda) - v(pd)
+meas tran pd_bias_min_v min pd_bias from=$&t_data_start to=$&t_data_end
 meas tran tia_out_min_v min v(xrx.xcore.tia_out) from=$&t_data_start to=$&t_data_end
 meas tran recovered when stage_difference=0 rise=1 td=$&t_ones_end
 let recovery_ps = 1e12*(recovered - t_ones_end)
@@ -55,6 +60,7 @@ echo "cal_err = $&cal_err"
 echo "cal_ready = $&cal_ready"
 echo "power_mw = $&power_mw"
 echo "pd_min_v = $&pd_min_v"
+echo "pd_bias_min_v = $&pd_bias_min_v"
 echo "tia_out_min_v = $&tia_out_min_v"
 echo "recovery_ps = $&recovery_ps"
 

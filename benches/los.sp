@@ -9,11 +9,12 @@ Receiver loss of signal, 13 uA PRBS7 after calibration and then dark
 
 * loss-of-signal mode
 .param los_en = 1
+.param servo_en = 0
 
 .control
 set num_threads=1
 save v(dout) v(los) v(cal_done) v(cal_err) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(half)
-+ v(vddd_pin)
++ v(vddd_pin) v(vdda) v(pd)
 * Stop 1.5 us after the light's loss, the longest that the assert time may take,
 * so that a late assert still shows in the record.
 let stop_time = t_data_end + 1.52u
@@ -57,7 +58,13 @@ if (los_rise gt 0) * (raised_time lt stop_time)
 end
 
 let cal_ready = (cal_done gt 0.5) * (cal_err lt 0.5) * (los_before gt 0.5)
+
+* photodiode reverse bias, smallest while pd is highest
+let pd_bias = v(vdda) - v(pd)
+meas tran pd_bias_min_v min pd_bias from=$&t_data_start to=$&t_data_end
+
 echo "cal_code = $&cal_code"
+echo "pd_bias_min_v = $&pd_bias_min_v"
 echo "cal_ready = $&cal_ready"
 if (cal_ready gt 0.5) * (los_fall gt 0)
   let deassert_ns = 1e9*(los_fall - t_data_start)

@@ -7,6 +7,7 @@ Receiver decision threshold after a supply ramp and calibration
 
 * no loss-of-signal mode
 .param los_en = 0
+.param servo_en = 0
 
 * supply ramp, reset and calibration clock
 .include benches/ramped.spice

@@ -7,6 +7,7 @@ Receiver loss-of-signal levels after a supply ramp and calibration
 
 * loss-of-signal mode
 .param los_en = 1
+.param servo_en = 0
 
 * supply ramp, reset and calibration clock
 .include benches/ramped.spice

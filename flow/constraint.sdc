@@ -13,8 +13,8 @@ set_timing_derate -early 0.95
 set_timing_derate -late 1.05
 
 # Drive the inputs from a buffer and load the outputs
-set inputs [get_ports {rst_n cmp los_en}]
-set outputs [get_ports {code[*] half cal_done cal_err los}]
+set inputs [get_ports {rst_n cmp los_en servo_en}]
+set outputs [get_ports {code[*] half cal_done cal_err los servo_run}]
 set_driving_cell -lib_cell sg13g2_buf_4 -pin X [concat [get_ports clk] $inputs]
 set_load 0.01 $outputs
 
@@ -23,8 +23,8 @@ set_load 0.01 $outputs
 # into the second synchroniser stage. rst_n is released long after the
 # supplies settle, but its recovery check still needs a bound. code and half
 # drive the DAC's input buffers, and cal_done and cal_err an output pad, which
-# need the 2 ns. los_en is a static pin and los goes to an output pad, and
-# both take the same budget.
+# need the 2 ns. los_en and servo_en are static pins and los and servo_run go
+# to output pads, and all four take the same budget.
 set outside [at_mean_arrival clk]
 set_input_delay {*}$outside -max 2.0 $inputs
 set_input_delay {*}$outside -min 0.0 $inputs

@@ -8,17 +8,20 @@ module rx_cal #(
   parameter int unsigned StepsAbove  = 10,
   parameter int unsigned LosSteps    = 2,
   parameter int unsigned LosWindow   = 64,
-  parameter int unsigned LosChanges  = 8
+  parameter int unsigned LosChanges  = 8,
+  parameter int unsigned ServoSteps  = 3
 ) (
   input  logic       clk,
   input  logic       rst_n,
   input  logic       cmp,
   input  logic       los_en,
+  input  logic       servo_en,
   output logic [5:0] code,
   output logic       half,
   output logic       cal_done,
   output logic       cal_err,
-  output logic       los
+  output logic       los,
+  output logic       servo_run
 );
 
   typedef enum logic [2:0] {
@@ -51,11 +54,15 @@ module rx_cal #(
   logic [5:0]             null_code;
   logic [5:0]             top_code;
   logic [5:0]             raised_code;
+  logic [5:0]             data_code;
+  logic [5:0]             servo_code;
+  logic [5:0]             held_code;
   logic                   cmp_last;
   logic                   changed;
   logic [WindowWidth-1:0] window;
   logic [ChangeWidth-1:0] changes;
   logic [ChangeWidth-1:0] window_changes;
+  logic                   empty_window;
 
   // Release reset on the clock
   // rst_n comes from a pin with no timing to clk, so it asserts at once and
@@ -86,24 +93,31 @@ module rx_cal #(
   // with the mode off, in case los_en rises after calibration
   assign raised_code = (null_code > LosTopCode) ? 6'd63 : null_code + 6'(StepsAbove + LosSteps);
 
+  // Pick the code that Done holds between window ends
+  assign data_code  = null_code + 6'(StepsAbove);
+  assign servo_code = null_code + 6'(ServoSteps);
+  assign held_code  = servo_en ? servo_code : (los ? raised_code : data_code);
+
   // Count changes of the synchronised output, saturating at the decision count
   assign changed        = cmp_sync ^ cmp_last;
   assign window_changes = (changes == ChangeWidth'(LosChanges)) ? changes : changes + ChangeWidth'(changed);
 
   always_ff @(posedge clk or negedge run_n) begin
     if (!run_n) begin
-      state      <= Search;
-      code       <= 6'd32;
-      null_code  <= 6'd32;
-      half       <= 1'b0;
-      bit_index  <= 3'd5;
-      count      <= '0;
-      range_err  <= 1'b0;
-      light_seen <= 1'b0;
-      los        <= 1'b0;
-      cmp_last   <= 1'b0;
-      window     <= '0;
-      changes    <= '0;
+      state        <= Search;
+      code         <= 6'd32;
+      null_code    <= 6'd32;
+      half         <= 1'b0;
+      bit_index    <= 3'd5;
+      count        <= '0;
+      range_err    <= 1'b0;
+      light_seen   <= 1'b0;
+      los          <= 1'b0;
+      servo_run    <= 1'b0;
+      cmp_last     <= 1'b0;
+      window       <= '0;
+      changes      <= '0;
+      empty_window <= 1'b0;
     end else begin
       cmp_last <= cmp_sync;
 
@@ -166,12 +180,12 @@ module rx_cal #(
             if (range_err || light_seen || cmp_sync) begin
               state <= Failed;
             end else begin
-              state <= Done;
+              state     <= Done;
+              servo_run <= servo_en;
               // Raise the threshold and report no signal until light is seen
-              if (los_en) begin
-                los  <= 1'b1;
-                code <= raised_code;
-              end
+              if (los_en) los <= 1'b1;
+              if (servo_en)    code <= servo_code;
+              else if (los_en) code <= raised_code;
             end
           end else begin
             count <= count + 1'b1;
@@ -179,25 +193,33 @@ module rx_cal #(
         end
 
         // Watch for loss of signal in windows of the synchronised output
+        // With both modes on, raise los only after two empty windows in a row,
+        // because the servo code stays put and gives los no code hysteresis.
         Done: begin
+          servo_run <= servo_en;
           if (!los_en) begin
-            los     <= 1'b0;
-            code    <= null_code + 6'(StepsAbove);
-            window  <= '0;
-            changes <= '0;
+            los          <= 1'b0;
+            code         <= servo_en ? servo_code : data_code;
+            window       <= '0;
+            changes      <= '0;
+            empty_window <= 1'b0;
           end else if (window == WindowWidth'(LosWindow - 1)) begin
-            window  <= '0;
-            changes <= '0;
+            window       <= '0;
+            changes      <= '0;
+            empty_window <= (window_changes == '0);
             if (window_changes == ChangeWidth'(LosChanges)) begin
               los  <= 1'b0;
-              code <= null_code + 6'(StepsAbove);
-            end else if (window_changes == '0) begin
+              code <= servo_en ? servo_code : data_code;
+            end else if (window_changes == '0 && (!servo_en || empty_window)) begin
               los  <= 1'b1;
-              code <= raised_code;
+              code <= servo_en ? servo_code : raised_code;
+            end else begin
+              code <= held_code;
             end
           end else begin
             window  <= window + 1'b1;
             changes <= window_changes;
+            code    <= held_code;
           end
         end
 

@@ -12,6 +12,8 @@ module rx_cal_tb;
   localparam int  RunCycles    = 80;
   localparam int  StepsAbove   = 10;
   localparam int  LosSteps     = 2;
+  localparam int  ServoSteps   = 3;
+  localparam int  LosWindow    = 64;
   localparam int  SearchEnd    = 3 + 2 + 24;
   localparam real LosTimeNs    = 1500.0;
 
@@ -25,6 +27,8 @@ module rx_cal_tb;
   logic       cal_err;
   logic       los_en;
   logic       los;
+  logic       servo_en;
+  logic       servo_run;
 
   real    offset_ua;
   real    threshold_ua;
@@ -33,6 +37,7 @@ module rx_cal_tb;
   real    bit_ns = BitPeriod;
   logic   clock_on;
   logic   light_on;
+  logic   light_steady;
   logic   reset_seen;
   logic   [6:0] lfsr;
   integer failures;
@@ -44,17 +49,24 @@ module rx_cal_tb;
   integer los_cases;
   real    worst_assert_ns;
   real    worst_deassert_ns;
+  integer servo_cases;
+  integer servo_run_errors;
+  integer servo_off_cycles;
+  real    done_ns;
+  logic   done_last;
 
   rx_cal dut (
-    .clk      (clk),
-    .rst_n    (rst_n),
-    .cmp      (cmp),
-    .los_en   (los_en),
-    .code     (code),
-    .half     (half),
-    .cal_done (cal_done),
-    .cal_err  (cal_err),
-    .los      (los)
+    .clk       (clk),
+    .rst_n     (rst_n),
+    .cmp       (cmp),
+    .los_en    (los_en),
+    .servo_en  (servo_en),
+    .code      (code),
+    .half      (half),
+    .cal_done  (cal_done),
+    .cal_err   (cal_err),
+    .los       (los),
+    .servo_run (servo_run)
   );
 
   // Clock that can be stopped
@@ -64,12 +76,12 @@ module rx_cal_tb;
     if (clock_on) clk = ~clk;
   end
 
-  // PRBS7 light, 1.25 Gb/s unless a case sets another rate
+  // PRBS7 light, 1.25 Gb/s unless a case sets another rate, or steady light
   initial lfsr = 7'h7f;
   always begin
     #(bit_ns);
     lfsr     = {lfsr[5:0], lfsr[6] ^ lfsr[5]};
-    photo_ua = (light_on && lfsr[0]) ? light_ua : 0.0;
+    photo_ua = (light_on && (lfsr[0] || light_steady)) ? light_ua : 0.0;
   end
 
   // Front end: threshold follows the DAC after the analog settling time
@@ -85,7 +97,24 @@ module rx_cal_tb;
 
   // Count unknown outputs at every clock edge once reset has been asserted
   always @(clk) begin
-    if (reset_seen && ((^{code, half, cal_done, cal_err, los}) === 1'bx)) unknown_outputs = unknown_outputs + 1;
+    if (reset_seen && ((^{code, half, cal_done, cal_err, los, servo_run}) === 1'bx)) unknown_outputs = unknown_outputs + 1;
+  end
+
+  // Note the clock edge that entered Done, where the first window starts
+  always @(negedge clk) begin
+    if (cal_done === 1'b1 && !done_last) done_ns = $realtime - ClockPeriod / 2;
+    done_last = (cal_done === 1'b1);
+  end
+
+  // Count the cycles that servo_en has been low
+  always @(posedge clk) servo_off_cycles <= servo_en ? 0 : servo_off_cycles + 1;
+
+  // Allow servo_run high only in Done with servo_en high at the last edge
+  always @(negedge clk) begin
+    if (reset_seen && servo_run !== 1'b0 && (cal_done !== 1'b1 || servo_off_cycles > 0)) begin
+      if (servo_run_errors == 0) fail("servo_run high outside Done or with the servo off");
+      servo_run_errors = servo_run_errors + 1;
+    end
   end
 
   // Calibrate once; light_cycles > 0 turns the light off that many cycles after reset
@@ -109,8 +138,8 @@ module rx_cal_tb;
 
   task automatic fail(input string what);
     failures = failures + 1;
-    $display("FAIL %s: offset %0.2f uA, code %0d, half %0b, done %0b, err %0b, los_en %0b, los %0b",
-             what, offset_ua, code, half, cal_done, cal_err, los_en, los);
+    $display("FAIL %s: offset %0.2f uA, code %0d, half %0b, done %0b, err %0b, los_en %0b, los %0b, servo_en %0b, servo_run %0b",
+             what, offset_ua, code, half, cal_done, cal_err, los_en, los, servo_en, servo_run);
   endtask
 
   // Check one dark calibration against the threshold it should reach
@@ -264,6 +293,103 @@ module rx_cal_tb;
     if (!cal_done || cal_err) fail("calibration flags moved in loss-of-signal mode");
   endtask
 
+  // Servo threshold, three codes and a half above the dark null
+  task automatic check_servo_threshold(input string what);
+    if (threshold_now() < 2.5 || threshold_now() > 3.5) fail({what, ": servo threshold outside 2.5 to 3.5 uA"});
+  endtask
+
+  // Dark calibration in servo mode alone
+  task automatic check_servo_dark(input real offset);
+    logic in_range;
+    run_calibration(offset, 1'b0);
+    cases       = cases + 1;
+    servo_cases = servo_cases + 1;
+    in_range    = (offset > -21.5) && (offset < 30.5);
+    if (in_range) begin
+      if (!cal_done || cal_err || servo_run !== 1'b1 || los !== 1'b0)
+        fail("servo calibration did not finish cleanly");
+      else
+        check_servo_threshold("servo mode alone");
+    end else if (offset < -23.0 || offset > 31.5) begin
+      if (cal_done || !cal_err || servo_run !== 1'b0) fail("out-of-range offset in servo mode");
+    end
+  endtask
+
+  // Wait for a number of cycles past the next window end, to the falling clock edge
+  task automatic wait_window(input integer cycles);
+    real period_ns;
+    real end_ns;
+    period_ns = LosWindow * ClockPeriod;
+    end_ns    = done_ns + period_ns * ($floor(($realtime - done_ns) / period_ns) + 1.0);
+    #(end_ns + (cycles + 0.5) * ClockPeriod - $realtime);
+  endtask
+
+  // Hold los at one level while the servo keeps running on its code
+  task automatic hold_servo(input integer cycles, input logic level, input logic [5:0] servo_code,
+                            input string what);
+    integer cycle;
+    for (cycle = 0; cycle < cycles; cycle = cycle + 1) begin
+      #(ClockPeriod);
+      if (los !== level || servo_run !== 1'b1 || code !== servo_code || !cal_done || cal_err) begin
+        fail(what);
+        break;
+      end
+    end
+  endtask
+
+  // Light that arrives ends the window with los low
+  task automatic servo_light_arrives(input logic [5:0] servo_code, input string what);
+    wait_window(4);
+    light_ua = 13.0;
+    light_on = 1'b1;
+    hold_servo(LosWindow - 6, 1'b1, servo_code, {what, ": los fell before the window ended"});
+    wait_window(1);
+    if (los !== 1'b0) fail({what, ": los still high after a window of light"});
+  endtask
+
+  // Both modes on: light arriving and leaving after a dark calibration
+  task automatic check_servo_los(input real offset);
+    logic [5:0] servo_code;
+    cases       = cases + 1;
+    servo_cases = servo_cases + 1;
+    bit_ns      = BitPeriod;
+    run_calibration(offset, 1'b0);
+    if (!cal_done || cal_err || servo_run !== 1'b1) begin
+      fail("servo calibration with los did not finish cleanly");
+      return;
+    end
+    if (los !== 1'b1) fail("los low after a servo calibration in the dark");
+    check_servo_threshold("both modes");
+    servo_code = code;
+
+    // Light arrives, then stays
+    servo_light_arrives(servo_code, "light arriving with both modes");
+    hold_servo(3 * LosWindow, 1'b0, servo_code, "los rose under light with both modes");
+
+    // Light leaves 20 cycles into a window: one empty window keeps los low
+    wait_window(20);
+    light_on = 1'b0;
+    hold_servo(2 * LosWindow - 10, 1'b0, servo_code, "los rose after one empty window");
+    wait_window(1);
+    if (los !== 1'b1) fail("los low after two empty windows");
+    hold_servo(2 * LosWindow, 1'b1, servo_code, "los fell in the dark with both modes");
+
+    // A window with two changes after one empty window restarts the count
+    servo_light_arrives(servo_code, "light returning with both modes");
+    wait_window(20);
+    light_on = 1'b0;
+    wait_window(10);
+    light_steady = 1'b1;
+    light_on     = 1'b1;
+    #(3 * ClockPeriod);
+    light_on     = 1'b0;
+    light_steady = 1'b0;
+    hold_servo(2 * LosWindow + 40, 1'b0, servo_code, "los rose with two changes between empty windows");
+    wait_window(1);
+    if (los !== 1'b1) fail("los low after two empty windows that follow two changes");
+    check_servo_threshold("both modes after light");
+  endtask
+
   initial begin
     integer step;
     failures         = 0;
@@ -282,6 +408,13 @@ module rx_cal_tb;
     bit_ns           = BitPeriod;
     los_en           = 1'b0;
     los_cases        = 0;
+    servo_en         = 1'b0;
+    servo_cases      = 0;
+    servo_run_errors = 0;
+    servo_off_cycles = 0;
+    done_ns          = 0.0;
+    done_last        = 1'b0;
+    light_steady     = 1'b0;
     worst_assert_ns   = 0.0;
     worst_deassert_ns = 0.0;
 
@@ -291,12 +424,16 @@ module rx_cal_tb;
     #1 rst_n = 1'b0;
     reset_seen = 1'b1;
     #5;
-    if (((^{code, half, cal_done, cal_err, los}) === 1'bx)) begin
+    if (((^{code, half, cal_done, cal_err, los, servo_run}) === 1'bx)) begin
       unknown_outputs = unknown_outputs + 1;
-      $display("FAIL unknown output in reset without a clock: %b %b %b %b %b", code, half, cal_done, cal_err, los);
+      $display("FAIL unknown output in reset without a clock: %b %b %b %b %b %b",
+               code, half, cal_done, cal_err, los, servo_run);
     end
-    if (code !== 6'd32 || half !== 1'b0 || cal_done !== 1'b0 || cal_err !== 1'b0 || los !== 1'b0)
+    if (code !== 6'd32 || half !== 1'b0 || cal_done !== 1'b0 || cal_err !== 1'b0 || los !== 1'b0 || servo_run !== 1'b0)
       fail("reset values");
+
+    // Every case up to the servo cases runs with servo_en held low
+    $display("sar bench: servo_en held low for the cases before the servo mode");
 
     // Offsets across and beyond the range
     $display("sar bench: dark offsets");
@@ -395,9 +532,96 @@ module rx_cal_tb;
     check_los_holds(1'b0, 0.0, "los rose with the mode off, dark");
     if (threshold_now() < 9.5 || threshold_now() > 10.5) fail("data threshold moved with the mode off");
 
+    // Servo mode alone: dark offsets across and beyond the range, then light
+    $display("sar bench: servo mode");
+    servo_en = 1'b1;
+    los_en   = 1'b0;
+    for (step = -70; step <= 70; step = step + 7) check_servo_dark(0.47 * step);
+    run_calibration(-3.3, 1'b0);
+    cases    = cases + 1;
+    light_ua = 13.0;
+    light_on = 1'b1;
+    hold_servo(200, 1'b0, code, "servo code moved under light, servo mode alone");
+    light_on = 1'b0;
+
+    // Failed calibrations leave servo_run low
+    $display("sar bench: failed calibrations in servo mode");
+    for (step = -8; step <= 8; step = step + 4) begin
+      check_light(0.61 * step);
+      if (!cal_done && servo_run !== 1'b0) fail("servo_run high after a failed calibration");
+    end
+
+    // Range check with the servo on: 52 passes alone, 51 is the top with los
+    $display("sar bench: nulls at the top of the range in servo mode");
+    run_calibration(-20.4, 1'b0);
+    cases = cases + 1;
+    if (!cal_done || cal_err || code !== 6'd55 || servo_run !== 1'b1) fail("null 52 in servo mode");
+    los_en = 1'b1;
+    run_calibration(-20.4, 1'b0);
+    cases = cases + 1;
+    if (cal_done || !cal_err || servo_run !== 1'b0) fail("null 52 with both modes not flagged");
+    run_calibration(-19.4, 1'b0);
+    cases = cases + 1;
+    if (!cal_done || cal_err || code !== 6'd54 || los !== 1'b1 || servo_run !== 1'b1) fail("null 51 with both modes");
+
+    // Both modes: light arriving and leaving in windows
+    $display("sar bench: servo and loss of signal");
+    for (step = -4; step <= 4; step = step + 2) check_servo_los(1.37 * step + 0.21);
+
+    // Reset in servo mode drops servo_run at once and holds it through calibration
+    $display("sar bench: reset in servo mode");
+    run_calibration(2.6, 1'b0);
+    cases = cases + 1;
+    if (servo_run !== 1'b1) fail("servo_run low before the reset");
+    rst_n = 1'b0;
+    #(ClockPeriod / 4);
+    if (servo_run !== 1'b0 || los !== 1'b0 || code !== 6'd32 || cal_done !== 1'b0)
+      fail("reset in servo mode left the outputs set");
+    #(ClockPeriod);
+    rst_n = 1'b1;
+    #(RunCycles * ClockPeriod);
+    if (!cal_done || cal_err || servo_run !== 1'b1 || los !== 1'b1) fail("calibration after a reset in servo mode");
+    check_servo_threshold("after a reset");
+
+    // servo_en toggled after calibration, with los high and then with los off
+    $display("sar bench: servo_en toggled after calibration");
+    servo_en = 1'b0;
+    #(3 * ClockPeriod);
+    if (servo_run !== 1'b0 || los !== 1'b1 || threshold_now() < 11.5 || threshold_now() > 12.5)
+      fail("servo off with los high");
+    servo_en = 1'b1;
+    #(3 * ClockPeriod);
+    if (servo_run !== 1'b1 || los !== 1'b1) fail("servo on again with los high");
+    check_servo_threshold("servo on again with los high");
+    los_en = 1'b0;
+    #(3 * ClockPeriod);
+    if (servo_run !== 1'b1 || los !== 1'b0) fail("los off in servo mode");
+    check_servo_threshold("los off in servo mode");
+    servo_en = 1'b0;
+    #(3 * ClockPeriod);
+    if (servo_run !== 1'b0 || threshold_now() < 9.5 || threshold_now() > 10.5) fail("servo off in fixed mode");
+    servo_en = 1'b1;
+    #(3 * ClockPeriod);
+    if (servo_run !== 1'b1) fail("servo on again in fixed mode");
+    check_servo_threshold("servo on again in fixed mode");
+    cases = cases + 1;
+
+    // servo_en raised after a fixed-mode calibration
+    servo_en = 1'b0;
+    run_calibration(-6.1, 1'b0);
+    cases = cases + 1;
+    if (!cal_done || cal_err || servo_run !== 1'b0 || threshold_now() < 9.5 || threshold_now() > 10.5)
+      fail("fixed-mode calibration before the servo turned on");
+    servo_en = 1'b1;
+    #(3 * ClockPeriod);
+    if (servo_run !== 1'b1) fail("servo_run low after the servo turned on");
+    check_servo_threshold("servo turned on after calibration");
+
     $display("los_cases = %0d", los_cases);
     $display("los_assert_ns = %0.1f", worst_assert_ns);
     $display("los_deassert_ns = %0.1f", worst_deassert_ns);
+    $display("servo_cases = %0d", servo_cases);
+    $display("servo_run_errors = %0d", servo_run_errors);
     $display("cases = %0d", cases);
     $display("undetected_light = %0d", undetected_light);
     $display("light_stop_cases = %0d", light_stop_cases);

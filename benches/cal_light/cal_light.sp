@@ -9,6 +9,7 @@ Calibration under PRBS7 light at 20 uA
 
 * no loss-of-signal mode
 .param los_en = 0
+.param servo_en = 0
 
 .control
 set num_threads=1
