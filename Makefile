@@ -86,7 +86,7 @@ test: deps all
 # block testbenches at one corner, for example: make blocks CORNER=ss_cold
 CORNER ?= tt
 BLOCK_BENCHES := tia_ac tia_overload slicer_dc slicer_stages slicer_prbs slicer_overload \
-	dac_dc dac_step dac_noise dac_startup
+	dac_dc dac_step dac_noise dac_startup servo_sink dc_servo
 
 blocks:
 	signoff sim benches/blocks/blocks.toml $(BLOCK_BENCHES) --corner $(CORNER) -j 4 --out build/blocks/$(CORNER)

@@ -518,7 +518,7 @@ figures come from ``signoff sim benches/blocks/blocks.toml dac_dc dac_step
 dac_startup dac_noise --corner tt,ss_cold,ff_hot`` on commit 17f55d6, with
 the bench's reference of 10.07 uA and out at 0.6 V, except dac_step, whose
 load is the replica stage with its dummy and wire estimate and whose figures
-come from the same command on the servo-mode work's first commit. A margin is the drain
+come from the same command on commit 0e51c47. A margin is the drain
 voltage above the model's saturation voltage.
 
 .. list-table::
@@ -738,6 +738,16 @@ with the code ending at 44 (the null plus 12) and los high, the 13 uA light
 from 760 ns, los falling at 1356 ns with the code back at 42, and los rising
 again at 2636 ns, 1063 ns after the light's loss. dout follows the data
 throughout the light, since 13 uA lies above both levels.
+
+Servo mode
+----------
+
+Servo mode is not yet available, so hold servo_en low. Only rx_cal's part of
+it is built (README, section "Servo mode (logic only)"): with servo_en high
+the calibration ends at the null plus 3 codes with servo_run high, which will
+start a DC servo that centres the threshold on the received signal. The servo
+itself is not yet in the receiver, so no figure of this datasheet comes from
+servo mode.
 
 Curves
 ------

@@ -397,6 +397,169 @@ Review of the second phase
        one of 60 deassert levels above 13 uA (13.30 uA at ss_cold), open in
        :doc:`failures`, section "Loss of signal".
 
+Review of the receiver with every block drawn
+---------------------------------------------
+
+The landed receiver with its limiting amplifier and four drawn blocks was read
+as a whole: netlists, benches, failure notes and the crossing tables. Runs kept
+out of the project added the drift of the 60 threshold samples with their codes
+held at 0, 27 and 85 C.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 10 28 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - E1
+     - link.spice read only the lowest pd, but with the anode on pd the
+       photodiode's reverse bias is smallest while pd is highest. Runs kept
+       out of the project measured -0.44 V at 1 mA at ss_cold, -0.04 V at tt
+       and 0.18 V at ff_hot in fixed mode, with pd above vdda.
+     - serious
+     - Every link bench prints vdda minus the highest pd (pd_bias_min_v), and
+       a row holds it at 0 V or more. The TIA's overload path is still to be
+       mended, so that row is on the pending list.
+     - pd_bias_min_v printed by link20, link200, link1g6, link12, link1m,
+       link2g5 and los at every corner. The row and the mended overload path
+       are open (pending row photodiode_bias_link1m).
+   * - E2
+     - Every bench has ideal supplies and an ideal ground, and pd and rep_in
+       return their loads to different plates.
+     - serious
+     - A supply-network link bench and an ac response from each supply.
+     - Not built yet, planned in the architecture's third phase, subsection
+       "The receiver in its package and over temperature".
+   * - E3
+     - With the code held, the threshold samples move by up to 1.48 uA
+       between 0 and 85 C, and the worst lands 1.51 uA from 10 uA.
+     - serious
+     - A drift row over 0, 27 and 85 C, a quarter-unit last step, and servo
+       mode.
+     - Not built yet, planned in the architecture's third phase, subsection
+       "The receiver in its package and over temperature".
+   * - E4
+     - ibias is ideal and present from time zero.
+     - serious
+     - Start-up with ibias 1 us late, and the threshold and DAC margins at 9
+       and 11 uA.
+     - Not built yet, planned in the architecture's third phase, subsection
+       "The receiver in its package and over temperature".
+   * - E5
+     - The documents called the receiver error-free from 12 uA from a bench
+       with no noise, while the estimate at a bit error ratio of 1e-12 is
+       12.4 to 12.7 uA before intersymbol interference.
+     - serious
+     - link12 is called a noise-free margin check, and the estimate is given
+       as the sensitivity.
+     - The README's results and the datasheet's sensitivity section, fixed
+       mode. Servo mode's estimate is open with the mode (pending key
+       servo_mode).
+   * - E6
+     - At ss_1v14_85c two tails keep 4.9 and 8.1 mV above saturation, while
+       the failure notes quoted 15.0 and 13.5 mV.
+     - minor
+     - Wider tail units, notes from the generated table, a 30 mV row.
+     - Not built yet, planned in the architecture's third phase, subsection
+       "The receiver in its package and over temperature".
+   * - E7
+     - The amplifier's gain is lowest at ss_1v14_0c_bcs (16.5 dB), not at
+       ff_hot.
+     - minor
+     - Constant-gm tails, and the pending figure restated.
+     - Not built yet, planned in the architecture's third phase, subsection
+       "The receiver in its package and over temperature".
+   * - E8
+     - rx_cal decides each bit about 20 ns after the code changes, but
+       dac_step read its settling at 40 ns into an ideal 0.6 V source.
+     - minor
+     - Read dac_step at 20 ns with the replica stage, its dummy and the wire
+       estimate as the load.
+     - dac_step at every corner: within 0.015, 0.012 and 0.012 uA of the
+       final value 20 ns after each edge at tt, ss_cold and ff_hot.
+
+Review of the third phase
+-------------------------
+
+The plan for servo mode, the package and temperature cases and the drawn
+blocks was reviewed by one reviewer with the requirements, the plan and the
+landed design, who worked the cases by hand.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 10 28 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - T1
+     - The servo's loop gain spreads about 12 times between 20 uA p-p with a
+       10 uA zero level and 200 uA p-p with a 28.6 uA zero level, so one
+       crossover window cannot hold at both.
+     - serious
+     - Phase margin and droop set at the highest loop gain, acquisition at
+       the lowest, from a loop-gain bench built of block figures.
+     - The block benches servo_sink and dc_servo give the sink's gm and the
+       integrator's figures. The loop-gain bench is not built yet (pending
+       key servo_mode).
+   * - T2
+     - A held level of a few nA cannot acquire in 2 us, and in the dark the
+       integrator drifts to vss.
+     - serious
+     - A low-impedance held level with a clamp at all times, and a
+       fast-acquire gear.
+     - The dc_servo block bench (clamp, hold and gear length). The servo link
+       rows are not built yet (pending key servo_mode).
+   * - T3
+     - With both modes on, los held the servo off at a raised threshold, so a
+       signal with a zero level above about 5 uA never deasserts los.
+     - serious
+     - servo_run stays high while los is high, and los uses time hysteresis
+       only in this mode.
+     - The sar bench's cases with both modes on, and the planted fault
+       rx_cal_servo_one_window. The make target with both modes is not built
+       yet (pending key servo_mode).
+   * - T4
+     - The servo rows as first planned would take the sign-off to about 225
+       CPU minutes.
+     - serious
+     - Two servo rows in CI with the clock stopped after calibration, the
+       rest as a recorded make target.
+     - The CPU minutes printed by ``make test``. The servo rows are not built
+       yet (pending key servo_mode).
+   * - T5
+     - A beta-multiplier current rises about 28% from 27 to 85 C, and the
+       narrow tail units would lose 25 mV of headroom.
+     - serious
+     - Wider tail units, and the new reference on its own net.
+     - Not built yet, planned in the architecture's third phase, subsection
+       "The receiver in its package and over temperature".
+   * - T6
+     - The floor F and the sensitivity estimate left out the 1.51 uA drift.
+     - minor
+     - F = 3 with the drift, a quarter-unit last step, an estimate of 6.1 uA.
+     - Not built yet (pending key servo_mode for F, and the drift bench of the
+       architecture's third phase).
+   * - T7
+     - A separate servo block would put 10 fF wire estimates on limp, limm
+       and pd.
+     - minor
+     - Taps, sink and twin inside rx_core, with only slow nets leaving it.
+     - Not built yet (pending key servo_mode). servo_sink's block bench
+       gives the load that the taps and sink add.
+   * - T8
+     - A trim search that must give exactly the transient's codes fails by
+       chance near a code edge.
+     - minor
+     - Agreement within one code, with the count of differing samples.
+     - Not built yet, planned in the architecture's third phase, subsection
+       "The receiver in its package and over temperature".
+
 Transistor-level calibration under light
 ----------------------------------------
 

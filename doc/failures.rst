@@ -21,6 +21,22 @@ Loop probe moved the inverter itself
    because their drain and gate are on out and in. The bench now skips a MOS
    whose drain is on the output and whose gate is on the input.
 
+Photodiode forward biased at 1 mA (open)
+   The link benches read only the lowest pd, but with the anode on pd the
+   photodiode's reverse bias is smallest while pd is highest, during a run of
+   ones. Each link bench now prints vdda less the highest pd. At 1 mA p-p in
+   fixed mode link1m gives -0.445 V at ss_cold, -0.040 V at tt and 0.181 V at
+   ff_hot (``signoff sim signoff/photon.toml link1m --corner
+   tt,ss_cold,ff_hot``, extracted blocks, on the decks of commit 1e82175). The bench's ideal source still delivers 1 mA
+   into a photodiode that a real one would not be. Mf, with its gate held at
+   vg and its source on the falling output, cannot take 1 mA, so the rest
+   goes through Rf and pd rises until the inverter's NMOS sinks it. A
+   stronger or second triode device, or an input clamp with its twin on the
+   replica, is the fix, and the row photodiode_bias_link1m stays pending
+   until it is drawn. link20, link200, link1g6, link12 and link2g5 keep at
+   least 0.40 V at every corner (the lowest is link200 at ss_cold), and los
+   0.56 V at tt, in ``signoff sim`` runs of the same decks.
+
 Slicer
 ------
 
@@ -546,6 +562,40 @@ PRBS phase of the sar bench
    which moved the PRBS phase against the clock. Every case still passed,
    but the light-stop residual changed from 1.63 to 1.07 uA. The variable now
    starts at the bit period, and the bench gives 1.63 uA again.
+
+Servo mode
+----------
+
+DC servo first cut (open)
+   The sink, its taps and twin (``cells/servo_sink.spice``) and dc_servo
+   (``cells/dc_servo.spice``) are first-cut schematics, not yet in the
+   receiver. ``signoff sim benches/blocks/blocks.toml servo_sink dc_servo
+   --corner tt,ss_cold,ff_hot`` on the schematics gives a sink of 748 to
+   1077 uA at full gate, 5.2 nA off at ff_hot, 3.3 fF on pd, an integrator of
+   1.11 to 2.12 uS into 4.0 to 4.8 pF and a supply of 5.3 to 6.4 uA while it
+   runs. Against the plan it misses:
+
+   - a systematic offset of 11.0 to 22.5 mV at the integrator's input,
+     because the output mirrors' copy changes with servo_gate's voltage
+     (about 0.3 to 0.7 uA at the threshold through 33 kohm). A cascoded or
+     folded output stage is the next step;
+   - 2.13 fF (tt) and 2.58 fF (ff_hot) on each limiter output at 100 MHz
+     against 2 fF (under 2 fF at 1 GHz at every corner), and the taps' 90 to
+     150 kohm of resistive load, whose effect on the last stage's gain has
+     not been simulated;
+   - a gear that raises the integrator's current by 4.6 to 5.0 times, not
+     8, because the input devices run out of drain room with the input 0.2 V
+     above the common mode; it lasts 0.69 to 1.65 us over the corners, with
+     22.1 uA (tt) and 23.9 uA (ff_hot) of supply while it is on, against 20;
+   - a slew from the held level to 30 uA in the sink of 1.13 us at ff_hot
+     and 2.59 us at ss_cold without the gear, against about 1 us, and a
+     crossover of 1.09 MHz at ff_hot from the block figures with 33 kohm and
+     the sink at 40 uA, against about 1 MHz;
+   - about 0.55 uA in the sink at the held level at every corner, which adds
+     to the dark threshold of servo mode.
+
+   No mismatch samples, phase margin or droop figure, and no loop through
+   rx_core were run. The pending key servo_mode lists the rest.
 
 Loss of signal
 --------------

@@ -37,7 +37,7 @@ module rx_cal_tb;
   real    bit_ns = BitPeriod;
   logic   clock_on;
   logic   light_on;
-  logic   light_steady;
+  logic   light_steady = 1'b0;
   logic   reset_seen;
   logic   [6:0] lfsr;
   integer failures;
@@ -49,11 +49,11 @@ module rx_cal_tb;
   integer los_cases;
   real    worst_assert_ns;
   real    worst_deassert_ns;
-  integer servo_cases;
-  integer servo_run_errors;
-  integer servo_off_cycles;
-  real    done_ns;
-  logic   done_last;
+  integer servo_cases = 0;
+  integer servo_run_errors = 0;
+  integer servo_off_cycles = 0;
+  real    done_ns = 0.0;
+  logic   done_last = 1'b0;
 
   rx_cal dut (
     .clk       (clk),
@@ -134,6 +134,22 @@ module rx_cal_tb;
     end else begin
       #(RunCycles * ClockPeriod);
     end
+  endtask
+
+  // Reset after a clean calibration in the mode set, then calibrate again
+  task automatic check_reset(input string mode);
+    run_calibration(2.6, 1'b0);
+    cases = cases + 1;
+    if (los !== los_en || servo_run !== servo_en) fail({"outputs before the reset in ", mode});
+    rst_n = 1'b0;
+    #(ClockPeriod / 4);
+    if (los !== 1'b0 || servo_run !== 1'b0 || code !== 6'd32 || half !== 1'b0 || cal_done !== 1'b0)
+      fail({"reset in ", mode, " left the outputs set"});
+    #(ClockPeriod);
+    rst_n = 1'b1;
+    #(RunCycles * ClockPeriod);
+    if (!cal_done || cal_err || los !== los_en || servo_run !== servo_en)
+      fail({"calibration after a reset in ", mode});
   endtask
 
   task automatic fail(input string what);
@@ -409,12 +425,6 @@ module rx_cal_tb;
     los_en           = 1'b0;
     los_cases        = 0;
     servo_en         = 1'b0;
-    servo_cases      = 0;
-    servo_run_errors = 0;
-    servo_off_cycles = 0;
-    done_ns          = 0.0;
-    done_last        = 1'b0;
-    light_steady     = 1'b0;
     worst_assert_ns   = 0.0;
     worst_deassert_ns = 0.0;
 
@@ -489,16 +499,7 @@ module rx_cal_tb;
 
     // Reset while los is high, then a clean calibration again
     $display("sar bench: reset while los is high");
-    run_calibration(2.6, 1'b0);
-    cases = cases + 1;
-    if (los !== 1'b1) fail("los low before the reset");
-    rst_n = 1'b0;
-    #(ClockPeriod);
-    if (los !== 1'b0 || code !== 6'd32 || half !== 1'b0 || cal_done !== 1'b0)
-      fail("reset while los was high left the outputs set");
-    rst_n = 1'b1;
-    #(RunCycles * ClockPeriod);
-    if (!cal_done || cal_err || los !== 1'b1) fail("calibration after a reset while los was high");
+    check_reset("loss-of-signal mode");
 
     // Nulls at the top of the range: 51 takes the raised code, 52 cannot
     $display("sar bench: nulls at the top of the range");
@@ -570,17 +571,7 @@ module rx_cal_tb;
 
     // Reset in servo mode drops servo_run at once and holds it through calibration
     $display("sar bench: reset in servo mode");
-    run_calibration(2.6, 1'b0);
-    cases = cases + 1;
-    if (servo_run !== 1'b1) fail("servo_run low before the reset");
-    rst_n = 1'b0;
-    #(ClockPeriod / 4);
-    if (servo_run !== 1'b0 || los !== 1'b0 || code !== 6'd32 || cal_done !== 1'b0)
-      fail("reset in servo mode left the outputs set");
-    #(ClockPeriod);
-    rst_n = 1'b1;
-    #(RunCycles * ClockPeriod);
-    if (!cal_done || cal_err || servo_run !== 1'b1 || los !== 1'b1) fail("calibration after a reset in servo mode");
+    check_reset("servo mode");
     check_servo_threshold("after a reset");
 
     // servo_en toggled after calibration, with los high and then with los off

@@ -28,7 +28,7 @@ vdda                |           |   +--------------------+       |       | code[
 +----^----+                             +----------+
      +----- code[5:0], half through standard-cell buffers
 
-rx_cal also takes los_en and drives los (loss-of-signal mode).
+rx_cal also takes los_en and drives los (loss-of-signal mode), and takes servo_en and drives servo_run (servo mode, logic only so far).
 ```
 
 ## Layout
@@ -177,6 +177,8 @@ This is the one pin table of the project; the datasheet refers to it.
 | cal_err | out | Offset out of range, or light seen during calibration |
 | los_en | static in | Loss-of-signal mode. Low: calibration alone, as the specification asks. High: los is driven and the threshold has amplitude hysteresis |
 | los | out | Loss of signal, high while no light is received. Valid while cal_done is high, low otherwise and always low with los_en low |
+| servo_en | static in | Servo mode. Hold it low: only rx_cal's part of the mode is built, and the servo that servo_run would start is not yet in the receiver |
+| servo_run | out | High while a clean calibration has ended with servo_en high. Low during calibration, after a failed one and with servo_en low |
 
 ## Calibration
 
@@ -222,18 +224,33 @@ The times in the diagram are those of the los bench at tt (below). Calibration e
 
 A null above 51 cannot take the two codes, so in this mode a null of 0 or above 51 sets cal_err, and the offset range narrows by 2 uA at its top. Set los_en before rst_n rises and hold it. If it rises after a calibration with the mode off, rx_cal starts counting at once and raises los after the first window with no change; a null of 52 or 53 then takes code 63, a smaller hysteresis. If it falls, los falls and the code returns to the null plus 10 at the next clock edge.
 
+## Servo mode (logic only)
+
+Servo mode will add a DC servo that takes the signal's mean photocurrent out of pd, so that the threshold sits at the centre of the received signal. So far only rx_cal's part is built, and servo_en must be held low. The analog parts exist as first-cut schematics with block benches (`cells/servo_sink.spice` and `cells/dc_servo.spice`, benches servo_sink and dc_servo in `benches/blocks/blocks.toml`), but they are not yet in rx_core or rx_analog, so no receiver bench runs the servo. `signoff/pending` lists what is missing under the key servo_mode.
+
+With servo_en high, the calibration runs as in fixed mode with servo_run low, which holds the servo. When it ends clean, rx_cal loads the null plus 3 codes with half and raises servo_run. The servo will centre a signal whose mean lies above that threshold and leave it at about 3 uA above the dark level otherwise. servo_run falls with rst_n, and when servo_en falls, at the next clock edge, the code returns to that of the mode that is left (the null plus 10, or plus 12 while los is high).
+
+With los_en also high, servo_run stays high while los is high, and the code stays at the null plus 3. los then has time hysteresis only: it falls after one window with 8 or more changes, as before, and rises only after two windows in a row with none. A window with 1 to 7 changes starts the count of empty windows again. This mode's loss of signal has no amplitude hysteresis.
+
+The sar bench covers the mode: dark offsets across the range and 13 uA light with the servo alone, failed calibrations, nulls of 51 and 52, light arriving and leaving with both modes on (with a window of two changes between empty ones), a reset in servo mode and servo_en toggled after calibration. It fails if servo_run is high outside a clean calibration or one cycle after servo_en falls, or is unknown after reset.
+
 ## Planted faults
 
-Each is a patch that the sign-off applies to a copy, and each is caught: a short Rf in the TIA by the transimpedance row, the Miller multiplication of the capacitance across the TIA dropped from the model by the model bandwidth row, a missing saturation of the code below the null in rx_cal by the sar bench, loss-of-signal mode loading the data threshold's code where it should add the two hysteresis codes, also by the sar bench, crossed slicer inputs in the core's layout by LVS (`signoff/rx_core.toml`), and in the DAC's layout script, switch slices that take their bit bus by their place in the bus order instead of by their bit, by LVS (`signoff/cal_dac.toml`). The patches are in `tests/faults/`.
+Each is a patch that the sign-off applies to a copy, and each is caught: a short Rf in the TIA by the transimpedance row, the Miller multiplication of the capacitance across the TIA dropped from the model by the model bandwidth row, a missing saturation of the code below the null in rx_cal by the sar bench, loss-of-signal mode loading the data threshold's code where it should add the two hysteresis codes, also by the sar bench, los rising after one empty window with both modes on, where it must wait for two, also by the sar bench, crossed slicer inputs in the core's layout by LVS (`signoff/rx_core.toml`), and in the DAC's layout script, switch slices that take their bit bus by their place in the bus order instead of by their bit, by LVS (`signoff/cal_dac.toml`). The patches are in `tests/faults/`.
 
 ## Pending
 
-`signoff/pending`, which CI prints after every run, holds four items, each with its best figure and three recorded attempts in `doc/failures.rst` (sections "Slicer" and "Calibration DAC and bias"):
+`signoff/pending`, which CI prints after every run, holds six items. The first four each have their best figure and three recorded attempts in `doc/failures.rst` (sections "Slicer" and "Calibration DAC and bias"):
 
 - `photon:spec:amplifier_gain`: the limiting amplifier gives 19.3 dB at ff_hot against 20 dB (21.4 dB at tt and ss_cold). Its tails come from a fixed reference, so the gain falls with temperature; a tail current that rises with temperature is proposed and not built.
 - `photon:spec:amplifier_bandwidth`: 1.08 GHz at ss_cold on the extracted core against 1.5 GHz (1.57 GHz on the schematic); 2.4 to 4.2 fF of wiring per amplifier node moves every pole down.
 - `photon:spec:amplifier_offset`: the amplifier's offset referred to the photocurrent is 6.88 uA at 3 sigma over 20 samples at tt against 3 uA. The calibration nulls it, and the threshold error after calibration stays within its limit.
 - `photon:spec:dac_output_load`: the drawn DAC carries 22.9 fF on rep_in at ff_hot against 15 fF (20.5 to 21.6 fF at the other corners). Its 0.13 um output cascodes pass about a tenth of the capacitance behind them to out, the source buses of bits 4 and 5 among it. The dummy is sized for the load as it is, so rep_in's total matches pd's at tt.
+
+Two more are not built yet:
+
+- `photon:spec:photodiode_bias_link1m`: at 1 mA p-p in fixed mode the photodiode is forward biased, vdda less the highest pd being -0.445 V at ss_cold and -0.040 V at tt (0.181 V at ff_hot). The TIA's overload path must take more of the current before pd reaches vdda (`doc/failures.rst`, section "TIA and gate bias"). The other link benches keep at least 0.40 V (link200 at ss_cold) in the same kind of run.
+- `servo_mode`: everything of servo mode past rx_cal's logic and the first-cut schematics of the servo's parts (section "Servo mode (logic only)" above, and `doc/failures.rst`, section "Servo mode").
 
 Every row of the specification is met. `doc/failures.rst` also keeps open findings under which every row is still met: the DAC's step settles in up to 10.8 ns with its cascodes (within 0.015 uA of its final value 20 ns after the code changes, when rx_cal decides, with the replica stage as its load), and at some crossing corners the DAC's units keep less than 50 mV of margin and its cascodes sit at the triode edge.
 
@@ -259,7 +276,7 @@ Loss-of-signal mode adds the los and threshold_los benches at three corners. In 
 
 | Folder | Contents |
 |---|---|
-| cells/ | One SPICE subcircuit a block: tia, slicer (with its limiting stage and tail unit), rx_core, cal_dac, bias, gate_bias and the top rx_analog |
+| cells/ | One SPICE subcircuit a block: tia, slicer (with its limiting stage and tail unit), rx_core, cal_dac, bias, gate_bias and the top rx_analog, and the servo's first-cut servo_sink and dc_servo, not yet in the receiver |
 | rtl/ | rx_cal and its co-simulation wrapper |
 | tb/ | Self-checking testbench of rx_cal |
 | benches/ | ngspice decks, the photodiode bench model, the loop bench script and the model bench; block benches in benches/blocks, crossing benches in benches/crossings |
