@@ -260,6 +260,8 @@ The CI run named above (`.ci/run` on a clean clone with 8 cores and an empty HOM
 
 The clean-clone CI run of commit b977a44, with loss-of-signal mode (`.ci/run` with 8 cores and an empty HOME), took 23.4 minutes of wall time, and its five sign-off runs 146.0 CPU minutes, within the 200 allowed; the spec check of `signoff/photon.toml` took 1232 s of wall time and 144.3 of those CPU minutes. Every figure that it shares with the run of commit e69cf7f is the same in the tables above, and its loss-of-signal figures are those of the table under Results. The same kind of decks had taken 178.5 to 218.5 CPU minutes in earlier runs on this machine, so the figure moves by a fifth or more from run to run with the machine's load, and the margin to 200 is about that large.
 
+The clean-clone CI run of commit 96e33e9, with rx_cal's servo logic and the photodiode-bias rows (`.ci/run` with 8 cores and an empty HOME), took 26.2 minutes of wall time and 155.0 CPU minutes in its five sign-off runs, within the 200 allowed. Its spec check of `signoff/photon.toml` took 1349 s of wall time, passed 39 of its 44 items, and failed only the five rows on the pending list. Its faults check passed all 5 faults.
+
 Loss-of-signal mode adds the los and threshold_los benches at three corners. In `signoff sim signoff/photon.toml los threshold_los --corner tt,ss_cold,ff_hot` on commit ca852c1 (six runs on 8 cores) they took 28.0 CPU minutes, about 7 a los run and 2.3 a threshold_los run. A los run simulates about 310 clock cycles, since its record holds the calibration, a whole window for los to fall, 254 checked bits and 1.5 us after the light's loss. A profile of a threshold_los run puts 66% of the CPU in the PSP model's evaluation and 0.07% in the Icarus co-simulation, so the cost is the clock edges through the transistors, not the logic (`doc/failures.rst`, section "Testbenches").
 
 ## Documents
