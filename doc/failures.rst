@@ -570,7 +570,7 @@ DC servo first cut (open)
    The sink, its taps and twin (``cells/servo_sink.spice``) and dc_servo
    (``cells/dc_servo.spice``) are first-cut schematics, not yet in the
    receiver. ``signoff sim benches/blocks/blocks.toml servo_sink dc_servo
-   --corner tt,ss_cold,ff_hot`` on the schematics gives a sink of 748 to
+   --corner tt,ss_cold,ff_hot`` on the schematics of commit 96e33e9 gives a sink of 748 to
    1077 uA at full gate, 5.2 nA off at ff_hot, 3.3 fF on pd, an integrator of
    1.11 to 2.12 uS into 4.0 to 4.8 pF and a supply of 5.3 to 6.4 uA while it
    runs. Against the plan it misses:

@@ -249,7 +249,7 @@ Each is a patch that the sign-off applies to a copy, and each is caught: a short
 
 Two more are not built yet:
 
-- `photon:spec:photodiode_bias_link1m`: at 1 mA p-p in fixed mode the photodiode is forward biased, vdda less the highest pd being -0.445 V at ss_cold and -0.040 V at tt (0.181 V at ff_hot). The TIA's overload path must take more of the current before pd reaches vdda (`doc/failures.rst`, section "TIA and gate bias"). The other link benches keep at least 0.40 V (link200 at ss_cold) in the same kind of run.
+- `photon:spec:photodiode_bias_link1m`: at 1 mA p-p in fixed mode the photodiode is forward biased, vdda less the highest pd being -0.445 V at ss_cold and -0.040 V at tt (0.181 V at ff_hot), in link1m with the analog blocks extracted in the CI run of commit 96e33e9. The TIA's overload path must take more of the current before pd reaches vdda (`doc/failures.rst`, section "TIA and gate bias"). The other link benches keep at least 0.40 V (link200 at ss_cold) in the same run.
 - `servo_mode`: everything of servo mode past rx_cal's logic and the first-cut schematics of the servo's parts (section "Servo mode (logic only)" above, and `doc/failures.rst`, section "Servo mode").
 
 Every row of the specification is met. `doc/failures.rst` also keeps open findings under which every row is still met: the DAC's step settles in up to 10.8 ns with its cascodes (within 0.015 uA of its final value 20 ns after the code changes, when rx_cal decides, with the replica stage as its load), and at some crossing corners the DAC's units keep less than 50 mV of margin and its cascodes sit at the triode edge.
