@@ -79,7 +79,8 @@ Operating conditions
    * - Photodiode
      - 75 fF at the operating bias, cathode on vdda
    * - Photocurrent
-     - 20 uA p-p nominal; 12 uA to 1 mA p-p without errors
+     - 20 uA p-p nominal, with the light off for a zero; 12 uA to 1 mA p-p
+       without errors, also with the light off for a zero
    * - Data rate
      - 1.25 Gb/s; 1.6 and 2.5 Gb/s without errors, same gate code and calibration
    * - ibias
@@ -205,7 +206,8 @@ The specification's rows:
      - 73
      - extracted blocks
      - startup
-   * - Threshold error, worst of 20 mismatch samples (uA)
+   * - Threshold error, worst of 20 mismatch samples, each calibrated at its
+       corner (uA)
      - at most 1.5
      - 0.91
      - 1.08

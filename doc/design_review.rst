@@ -182,6 +182,14 @@ Cases found while building
      - sar's light sweep and reset during traffic (row logic_bench), which
        print every case that escapes both checks as a listed miss with the
        lift it caused (undetected_light); none escapes now.
+   * - L2
+     - The link figures and threshold error were given without their
+       conditions: light off for a zero, and calibration at the running
+       temperature and supply.
+     - minor
+     - Both conditions stated.
+     - The README's section Calibration, and the datasheet's photocurrent
+       and threshold-error rows.
 
 Review of the calibration change
 --------------------------------
