@@ -182,7 +182,7 @@ This is the one pin table of the project; the datasheet refers to it.
 
 ## Calibration
 
-rx_cal reads the slicer through the capture flop, a real flip-flop clocked by clk, which is also the first stage of its synchroniser. After rst_n rises, rx_cal releases its logic two clock edges later and tries each bit of the DAC code from the MSB down, four clock cycles a bit. It keeps a bit while the slicer output stays high with no light, because the threshold is then still below the dark level. The result, the null, leaves the threshold between -1 and 0 uA. The logic then loads the null minus two codes (0 at the least) with half low, waits four cycles and samples the slicer for 16 cycles. Every sample must be high, because the threshold now sits 1 to 3 uA below the dark level, and a low sample means that data light lifted the null. It then adds ten codes to the null and sets the half-unit source, which places the threshold between 9.5 and 10.5 uA above the dark level, waits four cycles and samples the slicer for 16 more cycles. Every link figure is for light that is off for a zero. A zero level at or above the threshold is read as a one. At 200 uA p-p with a 9 dB extinction ratio (a zero level of 28.6 uA), dout stays high and every zero is an error. A high sample in that check means that light was present. Either finding sets cal_err, and so does a null of 0 or above 53, where the code saturates. cal_done rises only after both checks are clean. The whole sequence takes 66 cycles (660 ns at 100 MHz); in the link benches cal_done rises at about 716 ns and the data starts at 760 ns.
+rx_cal reads the slicer through the capture flop, a real flip-flop clocked by clk, which is also the first stage of its synchroniser. After rst_n rises, rx_cal releases its logic two clock edges later and tries each bit of the DAC code from the MSB down, four clock cycles a bit. It keeps a bit while the slicer output stays high with no light, because the threshold is then still below the dark level. The result, the null, leaves the threshold between -1 and 0 uA. The logic then loads the null minus two codes (0 at the least) with half low, waits four cycles and samples the slicer for 16 cycles. Every sample must be high, because the threshold now sits 1 to 3 uA below the dark level, and a low sample means that data light lifted the null. It then adds ten codes to the null and sets the half-unit source, which places the threshold between 9.5 and 10.5 uA above the dark level, waits four cycles and samples the slicer for 16 more cycles. Every link figure is for light that is off for a zero. A zero level at or above the threshold is read as a one. At 200 uA p-p with a 9 dB extinction ratio (a zero level of 28.6 uA), dout stays high and every zero is an error (62 errors in 126 bits of PRBS7 at 1.25 Gb/s after a clean calibration in the dark, in one run on the extracted blocks at tt that is not among the committed benches). A high sample in that check means that light was present. Either finding sets cal_err, and so does a null of 0 or above 53, where the code saturates. cal_done rises only after both checks are clean. The whole sequence takes 66 cycles (660 ns at 100 MHz); in the link benches cal_done rises at about 716 ns and the data starts at 760 ns.
 
 | Step | Cycles | Code | half | Slicer must read |
 |---|---|---|---|---|
@@ -193,7 +193,7 @@ rx_cal reads the slicer through the capture flop, a real flip-flop clocked by cl
 | Settle above the dark level | 4 | null + 10 | 1 | |
 | Check above the dark level | 16 | null + 10 | 1 | low in every sample |
 
-The threshold-error figures are for a calibration at the temperature and supply at which the receiver then runs. The code is held after calibration while the offset of the TIA, replica and slicer moves with temperature and supply. With a code held from 27 C to 85 C, or across the supply range, the threshold can land more than 1.5 uA from 10 uA. Calibrate again (rst_n low for at least 1 us with the light off) after the temperature or supply has moved.
+The threshold-error figures are for a calibration at the temperature and supply at which the receiver then runs. The code is held after calibration while the offset of the TIA, replica and slicer moves with temperature and supply. With a code held from 27 C to 85 C, or across the supply range, the threshold can land more than 1.5 uA from 10 uA (4 of 140 held cases, up to 1.77 uA, in runs on the extracted blocks that held each mismatch sample's code from a calibration at its corner; those runs are not among the committed benches). Calibrate again (rst_n low for at least 1 us with the light off) after the temperature or supply has moved.
 
 The calibration nulls the limiting amplifier's offset with the rest, since the search reads the whole slicer. You must hold rst_n low for at least 1 us after both supplies are valid, so that the bias nodes of the DAC settle well within 1 mV before the search starts. The threshold bench runs exactly this sequence. Keep the light off during calibration. PRBS light during the search is flagged by one of the two checks. Constant light cannot be told from an offset and is caught only by the range check. Light that stops right after the search can still lift the null by up to 2 codes and pass both checks, which leaves the threshold up to 2.5 uA high (design review, case R12c).
 
